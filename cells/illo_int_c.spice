@@ -1,7 +1,7 @@
-* illo_int_c: integrator for C1 and C3 (OTA1, op-amp, OTA2 with its trim DAC)
+* illo_int_c: integrator for C1 and C3 (OTA1, op-amp, OTA2; the trim DAC sits in the level above)
 * xfb is the inverting input of OTA1; the level above ties it to x. Only the loop bench keeps them apart.
 
-.subckt illo_int_c vdd vss x xfb outp outn1 outn2 vcm vcm2 vdump vcasp vcasn tail iop idac b4 b3 b2 b1 b0
+.subckt illo_int_c vdd vss x xfb outp outn1 outn2 vcm vcm2 vdump vcasp vcasn tail iop tf t16 t8 t4 t2 t1
 
 * OTA1, 45 units, loads x as 1/gm1
 xota1 vdd vss vcm xfb x vdump vdump tail vcasp vcasn illo_slice units=45
@@ -16,8 +16,5 @@ xo2s8 vdd vss op vcm2 outp outn1 outn2 t8 vcasp vcasn illo_slice units=8
 xo2s4 vdd vss op vcm2 outp outn1 outn2 t4 vcasp vcasn illo_slice units=4
 xo2s2 vdd vss op vcm2 outp outn1 outn2 t2 vcasp vcasn illo_slice units=2
 xo2s1 vdd vss op vcm2 outp outn1 outn2 t1 vcasp vcasn illo_slice units=1
-
-* OTA2 tails
-xdac vdd vss idac b4 b3 b2 b1 b0 tf t16 t8 t4 t2 t1 illo_dac
 
 .ends illo_int_c

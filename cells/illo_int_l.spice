@@ -1,7 +1,7 @@
-* illo_int_l: integrator for L2 (two OTA1 in parallel, op-amp, OTA2 with its trim DAC)
+* illo_int_l: integrator for L2 (two OTA1 in parallel, op-amp, OTA2; the trim DAC sits in the level above)
 * Two OTA1 give gm1 = 80 uS, so A_G = 0.5 with the same OTA2 as the C integrators.
 
-.subckt illo_int_l vdd vss x xfb outp outn1 outn2 vcm vcm2 vdump vcasp vcasn taila tailb iop idac b4 b3 b2 b1 b0
+.subckt illo_int_l vdd vss x xfb outp outn1 outn2 vcm vcm2 vdump vcasp vcasn taila tailb iop tf t16 t8 t4 t2 t1
 
 * OTA1 pair, 2 x 45 units
 xota1a vdd vss vcm xfb x vdump vdump taila vcasp vcasn illo_slice units=45
@@ -17,8 +17,5 @@ xo2s8 vdd vss op vcm2 outp outn1 outn2 t8 vcasp vcasn illo_slice units=8
 xo2s4 vdd vss op vcm2 outp outn1 outn2 t4 vcasp vcasn illo_slice units=4
 xo2s2 vdd vss op vcm2 outp outn1 outn2 t2 vcasp vcasn illo_slice units=2
 xo2s1 vdd vss op vcm2 outp outn1 outn2 t1 vcasp vcasn illo_slice units=1
-
-* OTA2 tails
-xdac vdd vss idac b4 b3 b2 b1 b0 tf t16 t8 t4 t2 t1 illo_dac
 
 .ends illo_int_l
