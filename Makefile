@@ -2,10 +2,13 @@
 
 PYTHON ?= python3
 CONFIG := signoff/illo.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= tone
+CROSSINGS := sf fs ss ff slow_hot fast_hot_low slow_passives_low fast_passives_high fast_cold
+CROSSING_BENCHES := lag trim fullscale dcgain ac
 
-.PHONY: deps main test pytest signoff sim lag design plots
+.PHONY: deps main test pytest signoff sim lag design plots crossings montecarlo
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
@@ -24,9 +27,12 @@ test: deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR
+# every configuration in signoff/; signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR
 signoff:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do \
+		echo "=== signoff run $$config"; \
+		signoff run $$config || status=$$?; \
+	done; \
 	echo "--- signoff/pending"; grep -vE '^\s*$$' signoff/pending || true; \
 	exit $$status
 
@@ -42,3 +48,18 @@ design: deps
 plots: deps
 	$(PYTHON) doc/plots.py
 
+# outside CI: the shortest benches at the crossings, one log a corner in build/crossings/
+crossings: deps
+	@mkdir -p build/crossings; status=0; for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "=== $$bench at $$corner"; \
+			signoff sim benches/crossings.toml $$bench --corner $$corner \
+				>> build/crossings/$$corner.log 2>&1 || status=$$?; \
+			grep -E "^$$bench $$corner:" build/crossings/$$corner.log | tail -n 1; \
+		done; \
+	done; exit $$status
+
+# outside CI: offset and DC gain over 300 seeded samples at tt
+montecarlo: deps
+	@mkdir -p build/montecarlo
+	signoff sim $(CONFIG) dcgain --corner tt --samples 300 2>&1 | tee build/montecarlo/dcgain.log

@@ -9,7 +9,8 @@
 xdut vdd 0 iin iout iptat trim4 trim3 trim2 trim1 trim0 illo
 
 isig 0 src dc 0 sin(0 4u 50k)
-iripple 0 src dc 0 pulse(-2u 2u 0 250n 250n 0 500n)
+* a zero pulse width would take ngspice's default width, so 1 ps keeps the triangle
+iripple 0 src dc 0 pulse(-2u 2u 0 250n 250n 1p 500.001n)
 
 .control
 set num_threads=1
@@ -19,7 +20,7 @@ wrdata tone.txt i(vadc) i(vpin)
 
 * the same signal without ripple, for the pass-band shift
 alter iripple dc = 0
-alter @iripple[pulse] = [ 0 0 0 250n 250n 0 500n ]
+alter @iripple[pulse] = [ 0 0 0 250n 250n 1p 500.001n ]
 tran 5n 72u 30u 5n
 wrdata clean.txt i(vadc) i(vpin)
 .endc
