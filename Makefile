@@ -5,7 +5,7 @@ CONFIG := signoff/illo.toml
 CORNER ?= tt
 BENCH ?= tone
 
-.PHONY: deps main test pytest signoff sim lag design plots
+.PHONY: deps main test pytest signoff sim lag design plots layout
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
@@ -42,3 +42,6 @@ design: deps
 plots: deps
 	$(PYTHON) doc/plots.py
 
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/illo_int_c.tcl > /dev/null

@@ -1,0 +1,509 @@
+# illo_int_c layout from the sky130 device generators; writes build/layout/illo_int_c.gds
+
+# slice sizes: width a unit, and length
+set slice_in_w 0.42
+set slice_in_l 14
+set slice_pmir_w 0.42
+set slice_pmir_l 2
+set slice_pcas_w 0.84
+set slice_pcas_l 0.5
+set slice_nmir_w 0.42
+set slice_nmir_l 3
+set slice_ncas_w 0.42
+set slice_ncas_l 0.5
+
+# op-amp sizes, as W L
+set amp_bias {8 16}
+set amp_sink {16 16}
+set amp_sref {2 16}
+set amp_sinka {4 16}
+set amp_in {20 8}
+set amp_deg {0.62 13}
+set amp_rdio {0.5 12}
+set amp_load {8 8}
+set amp_ldeg {6 20}
+set amp_out {12 4}
+set amp_pref {16 4}
+set amp_nula {0.5 4}
+set amp_null {0.78 4}
+set amp_nulb {0.5 8}
+set amp_cc {31.62 31.62}
+
+# widest finger: input pairs, other devices
+set finger_in_max 10
+set finger_max 5
+
+set ports {vdd vss x xfb outp outn1 outn2 vcm vcm2 vdump vcasp vcasn tail iop tf t16 t8 t4 t2 t1}
+set global_nets [concat $ports op]
+
+# grid
+set track_pitch 0.7
+set spine_pitch 0.8
+set tap_drop 1.0
+
+snap internal
+drc off
+set top illo_int_c
+load $top -silent
+
+proc um {x} { return [expr {int(round($x * 200.0))}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc via {level x y} {
+    set half [dict get {1 0.13 2 0.14 3 0.16} $level]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    sky130::via${level}_draw
+}
+
+proc selected_bbox {layers} {
+    select clear
+    box values -1000000 -1000000 1000000 1000000
+    if {$layers eq ""} { select area } else { select area $layers }
+    set b [select bbox]
+    select clear
+    return [lmap v $b {expr {$v / 200.0}}]
+}
+
+# Width $w split into the fewest equal fingers of at most $wmax on a 10 nm grid
+proc split_width {w wmax} {
+    set c [expr {int(round($w * 100))}]
+    set cmax [expr {int(round($wmax * 100))}]
+    for {set n 1} {$n <= $c} {incr n} {
+        if {$c % $n == 0 && $c / $n <= $cmax && $c / $n >= 42} {
+            return [list $n [expr {$c / $n / 100.0}]]
+        }
+    }
+    error "no finger split for W=$w"
+}
+
+# One finger from the kit's generator, kept as a cell of its own
+proc device_cell {type w l} {
+    global geom top
+    set name [string map {. p} "illo_${type}_w${w}_l${l}"]
+    if {![info exists geom($name)]} {
+        load $name -silent
+        set params [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
+            [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0]]
+        sky130::sky130_fd_pr__${type}_draw $params
+        set all [selected_bbox ""]
+        set diff [selected_bbox ndiff,pdiff]
+        set gate [selected_bbox pc]
+        dict set g x0 [lindex $all 0]
+        dict set g x1 [lindex $all 2]
+        dict set g y0 [lindex $all 1]
+        dict set g y1 [lindex $all 3]
+        dict set g dy0 [lindex $diff 1]
+        dict set g dy1 [lindex $diff 3]
+        dict set g gy [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0}]
+        dict set g sd [expr {$l / 2.0 + 0.145}]
+        set geom($name) $g
+        load $top -silent
+    }
+    return $name
+}
+
+# nfet in its own isolated p-well, body tap below the device and deep n-well ring around
+proc iso_cell {type w l} {
+    global geom top
+    set device [device_cell $type $w $l]
+    set name "${device}_iso"
+    if {![info exists geom($name)]} {
+        set g $geom($device)
+        load $name -silent
+        box values 0 0 0 0
+        getcell $device child 0 0 parent 0 0
+        set tap [expr {[dict get $g dy0] - 0.7}]
+        box values [um -1.3] [um [expr {$tap - 0.085}]] [um 0.6] [um [expr {$tap + 0.085}]]
+        sky130::subconn_draw
+        rect mcon -1.085 [expr {$tap - 0.085}] -0.915 [expr {$tap + 0.085}]
+        rect m1 -1.2 [expr {$tap - 0.13}] -0.8 [expr {$tap + 0.13}]
+        set x0 [expr {[dict get $g x0] - 1.8}]
+        set x1 [expr {[dict get $g x1] + 1.8}]
+        set y0 [expr {$tap - 1.9}]
+        set y1 [expr {[dict get $g y1] + 1.8}]
+        rect dnwell $x0 $y0 $x1 $y1
+        box values [um $x0] [um $y0] [um $x1] [um $y1]
+        sky130::deep_nwell_draw
+        set ring [expr {$y1 + 0.03}]
+        set rx [expr {$x0 + 0.6}]
+        rect mcon [expr {$rx - 0.085}] [expr {$ring - 0.085}] [expr {$rx + 0.085}] [expr {$ring + 0.085}]
+        rect m1 [expr {$rx - 0.2}] [expr {$ring - 0.13}] [expr {$rx + 0.2}] [expr {$ring + 0.13}]
+        # deep n-wells stand 6.3 um apart
+        dict set g x0 [expr {$x0 - 3.2}]
+        dict set g x1 [expr {$x1 + 3.2}]
+        dict set g y0 [expr {$y0 - 0.4}]
+        dict set g y1 [expr {$y1 + 0.5}]
+        dict set g tap $tap
+        dict set g ring [list $rx $ring]
+        set geom($name) $g
+        load $top -silent
+    }
+    return $name
+}
+
+# Fingers of a set of devices in one row, interleaved pass by pass and mirrored on every other pass
+proc interleave {names nf} {
+    set order {}
+    for {set pass 0} {$pass < $nf} {incr pass} {
+        if {$pass % 2} {
+            lappend order {*}[lreverse $names]
+        } else {
+            lappend order {*}$names
+        }
+    }
+    return $order
+}
+
+# Places one row of fingers with its tap below and its channel of tracks above.
+# Every terminal is strapped straight up in metal2 to the track of its net in metal3.
+proc draw_row {x y kind fingers} {
+    global geom tracks track_pitch tap_drop
+    set straps {}
+    set base [expr {$y + $tap_drop + 0.6}]
+    foreach finger $fingers {
+        set fg $geom([lindex $finger 0])
+        set base [expr {max($base, $y + $tap_drop + 0.45 + [dict get $fg dy0] - [dict get $fg y0])}]
+    }
+    set cursor $x
+    set top $base
+    foreach finger $fingers {
+        lassign $finger cell d g s b
+        set fg $geom($cell)
+        set ox [expr {$cursor - [dict get $fg x0]}]
+        set oy [expr {$base - [dict get $fg dy0]}]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [um $ox] [um $oy]
+        set sd [dict get $fg sd]
+        set mid [expr {$oy + ([dict get $fg dy0] + [dict get $fg dy1]) / 2.0}]
+        lappend straps [list $d [expr {$ox - $sd}] $mid 1]
+        lappend straps [list $s [expr {$ox + $sd}] $mid 1]
+        lappend straps [list $g $ox [expr {$oy + [dict get $fg gy]}] 1]
+        if {[dict exists $fg tap]} {
+            lappend straps [list $b [expr {$ox - 1.0}] [expr {$oy + [dict get $fg tap]}] 1]
+            lassign [dict get $fg ring] rx ry
+            lappend straps [list vdd [expr {$ox + $rx}] [expr {$oy + $ry}] 1]
+        }
+        set top [expr {max($top, $oy + [dict get $fg y1])}]
+        set cursor [expr {$cursor + [dict get $fg x1] - [dict get $fg x0] + 0.4}]
+    }
+    set right [expr {$cursor - 0.4}]
+
+    # tap strip under the row, tied at its left end
+    set tap [expr {$y + $tap_drop}]
+    box values [um [expr {$x - 1.4}]] [um [expr {$tap - 0.085}]] [um $right] [um [expr {$tap + 0.085}]]
+    if {$kind eq "n"} {
+        sky130::subconn_draw
+        set tapnet vss
+    } else {
+        paint nsc
+        rect li [expr {$x - 1.48}] [expr {$tap - 0.085}] [expr {$right + 0.08}] [expr {$tap + 0.085}]
+        rect nsd [expr {$x - 1.52}] [expr {$tap - 0.205}] [expr {$right + 0.12}] [expr {$tap + 0.205}]
+        rect nwell [expr {$x - 1.9}] [expr {$tap - 0.6}] [expr {$right + 0.4}] $top
+        set tapnet vdd
+    }
+    rect mcon [expr {$x - 1.085}] [expr {$tap - 0.085}] [expr {$x - 0.915}] [expr {$tap + 0.085}]
+    rect m1 [expr {$x - 1.2}] [expr {$tap - 0.13}] [expr {$x - 0.8}] [expr {$tap + 0.13}]
+    lappend straps [list $tapnet [expr {$x - 1.0}] $tap 1]
+
+    # channel: one metal3 track a net
+    set nets {}
+    foreach strap $straps {
+        set net [lindex $strap 0]
+        if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+    }
+    set track [expr {$top + 0.9}]
+    foreach net $nets {
+        set xs {}
+        foreach strap $straps {
+            lassign $strap n sx sy
+            if {$n ne $net} continue
+            lappend xs $sx
+            via 1 $sx $sy
+            rect m2 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] $track
+            via 2 $sx $track
+        }
+        set xl [expr {min([tcl::mathfunc::min {*}$xs], $x - 1.0)}]
+        set xr [tcl::mathfunc::max {*}$xs]
+        rect m3 [expr {$xl - 0.19}] [expr {$track - 0.15}] [expr {$xr + 0.19}] [expr {$track + 0.15}]
+        dict lappend tracks $net [list $track $xl $xr]
+        set track [expr {$track + $track_pitch}]
+    }
+    return [list $right [expr {$track - $track_pitch + 0.8}]]
+}
+
+# Metal4 spines at the left of a block join the tracks of a net that runs in more than one channel;
+# nets of the level above are carried up to the top channel.
+proc draw_spines {x fixed} {
+    global tracks spines global_nets spine_pitch
+    set column [expr {$x - 2.2}]
+    foreach net [lsort [dict keys $tracks]] {
+        set list [dict get $tracks $net]
+        set is_global [expr {[lsearch -exact $global_nets $net] >= 0}]
+        if {[llength $list] < 2 && !$is_global && ![dict exists $fixed $net]} continue
+        set ys {}
+        if {[dict exists $fixed $net]} {
+            lassign [dict get $fixed $net] sx low
+            lappend ys $low
+        } else {
+            set sx $column
+            set column [expr {$column - $spine_pitch}]
+        }
+        foreach entry $list {
+            lassign $entry ty xl xr
+            rect m3 [expr {min($xl, $sx) - 0.21}] [expr {$ty - 0.15}] [expr {max($xr, $sx) + 0.21}] [expr {$ty + 0.15}]
+            via 3 $sx $ty
+            lappend ys $ty
+        }
+        lappend spines [list $net $sx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $is_global]
+    }
+    set tracks {}
+    return $column
+}
+
+# Devices of a block: name type w l d g s nf (body taken from the row)
+proc device_fingers {table names} {
+    set out {}
+    foreach name $names {
+        lassign [dict get $table $name] type w l d g s nf
+        set cell [device_cell $type $w $l]
+        lappend out [list $cell $d $g $s {}]
+    }
+    return $out
+}
+
+# Transconductor slice of $units units at ($x, $y); $pins maps its ports to nets of the top
+proc slice {units x y pins} {
+    global slice_in_w slice_in_l slice_pmir_w slice_pmir_l slice_pcas_w slice_pcas_l
+    global slice_nmir_w slice_nmir_l slice_ncas_w slice_ncas_l finger_in_max finger_max
+    set net [dict create]
+    foreach local {da db sp1 sn1 pa_d pa_outp pa_feed pb_d pb_outn1 pb_outn2 pb_feed
+                   na nb na_d na_outn1 na_outn2 nb_d nb_outp} {
+        dict set net $local "s${x}_$local"
+    }
+    set net [dict merge $net $pins]
+    set vss [dict get $net vss]
+    set vdd [dict get $net vdd]
+    proc n {name} {upvar net net; return [dict get $net $name]}
+
+    lassign [split_width [expr {$units * $slice_in_w}] $finger_in_max] nf_in w_in
+    lassign [split_width [expr {$units * $slice_pmir_w}] $finger_max] nf_pm w_pm
+    lassign [split_width [expr {$units * $slice_pcas_w}] $finger_max] nf_pc w_pc
+    lassign [split_width [expr {$units * $slice_nmir_w}] $finger_max] nf_nm w_nm
+    lassign [split_width [expr {$units * $slice_ncas_w}] $finger_max] nf_nc w_nc
+
+    set in nfet_01v8_lvt
+    set table [dict create \
+        inp_0 [list $in $w_in $slice_in_l [n da] [n inp] [n sp1]] \
+        inp_1 [list $in $w_in $slice_in_l [n sp1] [n inp] [n tail]] \
+        inn_0 [list $in $w_in $slice_in_l [n db] [n inn] [n sn1]] \
+        inn_1 [list $in $w_in $slice_in_l [n sn1] [n inn] [n tail]] \
+        in_dummy [list $in $w_in $slice_in_l $vss $vss $vss] ]
+    set p pfet_01v8_lvt
+    foreach {name d g} {pa_diode pa_d da  pa_outp pa_outp da  pa_feed pa_feed da  pa_dummy vdd da
+                        pb_diode pb_d db  pb_outn1 pb_outn1 db  pb_outn2 pb_outn2 db  pb_feed pb_feed db} {
+        dict set table $name [list $p $w_pm $slice_pmir_l [n $d] [n $g] $vdd]
+    }
+    foreach {name d s} {pa_diode_cas da pa_d  pa_outp_cas outp pa_outp  pa_feed_cas na pa_feed
+                        pb_diode_cas db pb_d  pb_outn1_cas outn1 pb_outn1  pb_outn2_cas outn2 pb_outn2
+                        pb_feed_cas nb pb_feed} {
+        dict set table $name [list $p $w_pc $slice_pcas_l [n $d] [n vcasp] [n $s]]
+    }
+    set nf nfet_01v8
+    foreach {name d g} {na_diode na_d na  na_outn1 na_outn1 na  na_outn2 na_outn2 na
+                        nb_diode nb_d nb  nb_outp nb_outp nb  nb_dummy vss nb} {
+        dict set table $name [list $nf $w_nm $slice_nmir_l [n $d] [n $g] $vss]
+    }
+    foreach {name d s} {na_diode_cas na na_d  na_outn1_cas outn1 na_outn1  na_outn2_cas outn2 na_outn2
+                        nb_diode_cas nb nb_d  nb_outp_cas outp nb_outp} {
+        dict set table $name [list $nf $w_nc $slice_ncas_l [n $d] [n vcasn] [n $s]]
+    }
+
+    # input pair common-centroid (inp and inn share one centre), a dummy at each end
+    set order [concat in_dummy [interleave {inp_0 inn_0 inn_1 inp_1} $nf_in] in_dummy]
+    lassign [draw_row $x $y n [device_fingers $table $order]] right y
+    set width $right
+
+    # nmos mirrors interdigitated, a and b alternating
+    set order [interleave {na_diode nb_diode na_outn1 nb_outp na_outn2 nb_dummy} $nf_nm]
+    lassign [draw_row $x $y n [device_fingers $table $order]] right y
+    set width [expr {max($width, $right)}]
+
+    set order [interleave {na_diode_cas nb_diode_cas na_outn1_cas nb_outp_cas na_outn2_cas} $nf_nc]
+    lassign [draw_row $x $y n [device_fingers $table $order]] right y
+    set width [expr {max($width, $right)}]
+
+    set order [interleave {pa_diode_cas pb_diode_cas pa_outp_cas pb_outn1_cas pa_feed_cas pb_outn2_cas pb_feed_cas} $nf_pc]
+    lassign [draw_row $x $y p [device_fingers $table $order]] right y
+    set width [expr {max($width, $right)}]
+
+    # pmos mirrors interdigitated, a and b alternating
+    set order [interleave {pa_diode pb_diode pa_outp pb_outn1 pa_feed pb_outn2 pa_dummy pb_feed} $nf_pm]
+    lassign [draw_row $x $y p [device_fingers $table $order]] right y
+    set width [expr {max($width, $right)}]
+
+    draw_spines $x {}
+    return [list $width $y]
+}
+
+# Two-stage op-amp at ($x, $y), Cc under its rows
+proc opamp {x y pins} {
+    global amp_bias amp_sink amp_sref amp_sinka amp_in amp_deg amp_rdio amp_load amp_ldeg
+    global amp_out amp_pref amp_nula amp_null amp_nulb amp_cc finger_max finger_in_max geom
+    set net [dict create]
+    foreach local {s1 s2 d1 dm mid ng p1 p2 q1 q2 z nz pb na} { dict set net $local "amp_$local" }
+    set net [dict merge $net $pins]
+    proc n {name} {upvar net net; return [dict get $net $name]}
+    set vss [n vss]
+    set vdd [n vdd]
+
+    # Cc with its top plate on out, spines of out and z run up through the plates' metal4
+    lassign $amp_cc cw cl
+    set cap [string map {. p} "illo_cap_mim_m3_1_w${cw}_l${cl}"]
+    load $cap -silent
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w $cw l $cl bconnect 0]]
+    set m4 [selected_bbox m4]
+    set plate [selected_bbox capm]
+    load [set ::top] -silent
+    set cx [expr {$x + 1.0 - [lindex $m4 0]}]
+    set cy [expr {$y + 1.0 - [lindex $m4 1]}]
+    box values 0 0 0 0
+    getcell $cap child 0 0 parent [um $cx] [um $cy]
+    set low [expr {$cy + [lindex $m4 3] - 0.5}]
+    set fixed [dict create [n out] [list [expr {$cx + [lindex $plate 0] + 2.0}] $low] \
+        [n z] [list [expr {$cx + [lindex $m4 2] - 0.25}] $low]]
+    set y [expr {$cy + [lindex $m4 3] + 1.5}]
+
+    set table [dict create]
+    proc add {name type wl nf d g s} {
+        upvar table table
+        lassign $wl w l
+        set fw [expr {$w / $nf}]
+        dict set table $name [list $type $fw $l $d $g $s $nf]
+    }
+    add bias nfet_01v8 $amp_bias 2 [n ibias] [n ibias] $vss
+    add tail1 nfet_01v8 $amp_bias 2 [n s1] [n ibias] $vss
+    add tail2 nfet_01v8 $amp_bias 2 [n s2] [n ibias] $vss
+    add sref nfet_01v8 $amp_sref 1 [n pb] [n ibias] $vss
+    add sinka nfet_01v8 $amp_sinka 1 [n na] [n ibias] $vss
+    foreach name {sink_a sink_b sink_c} { add $name nfet_01v8 $amp_sink 2 [n out] [n ibias] $vss }
+    add in1 nfet_01v8_lvt $amp_in 4 [n d1] [n inp] [n s1]
+    add in2 nfet_01v8_lvt $amp_in 4 [n dm] [n inn] [n s2]
+    add in_dummy nfet_01v8_lvt [list [expr {[lindex $amp_in 0] / 4.0}] [lindex $amp_in 1]] 1 $vss $vss $vss
+    add deg1 nfet_01v8_lvt $amp_deg 1 [n s1] [n ng] [n mid]
+    add deg2 nfet_01v8_lvt $amp_deg 1 [n mid] [n ng] [n s2]
+    add rdio nfet_01v8_lvt $amp_rdio 1 [n ng] [n ng] [n mid]
+    add load1 pfet_01v8_lvt $amp_load 2 [n d1] [n dm] [n p1]
+    add load2 pfet_01v8_lvt $amp_load 2 [n dm] [n dm] [n p2]
+    add ldeg1a pfet_01v8_lvt $amp_ldeg 1 [n p1] $vss [n q1]
+    add ldeg1b pfet_01v8_lvt $amp_ldeg 1 [n q1] $vss $vdd
+    add ldeg2a pfet_01v8_lvt $amp_ldeg 1 [n p2] $vss [n q2]
+    add ldeg2b pfet_01v8_lvt $amp_ldeg 1 [n q2] $vss $vdd
+    add out pfet_01v8_lvt $amp_out 3 [n out] [n d1] $vdd
+    add pref pfet_01v8_lvt $amp_pref 4 [n pb] [n pb] $vdd
+    add nulc pfet_01v8_lvt $amp_pref 4 [n nz] [n pb] $vdd
+    add rcopy pfet_01v8_lvt $amp_pref 4 [n ng] [n pb] $vdd
+    add nula pfet_01v8_lvt $amp_nula 1 [n na] [n na] $vdd
+
+    # nulling device and its replica, each in an isolated p-well with the body on its source
+    set fingers {}
+    foreach {wl d g s b} [list $amp_null [n z] [n nz] [n d1] [n d1] $amp_nulb [n nz] [n nz] [n na] [n na]] {
+        lassign $wl w l
+        lappend fingers [list [iso_cell nfet_01v8_lvt $w $l] $d $g $s $b]
+    }
+    lassign [draw_row $x $y n $fingers] right y
+    set width $right
+    set y [expr {$y + 3.0}]
+
+    # every ibias mirror in two rows, the tails interdigitated about the bias diode
+    set plan {
+        {{tail1 tail2 bias} {sref sinka}}
+        {{sink_a sink_b sink_c}}
+        {{in_dummy} {in1 in2} {in_dummy}}
+        {{deg1 rdio deg2}}
+        p {{load1 load2} {ldeg1a ldeg2a ldeg1b ldeg2b}}
+        {{pref nulc rcopy} {out} {nula}}
+    }
+    set kind n
+    foreach row $plan {
+        if {$row eq "p"} { set kind p; continue }
+        set order {}
+        foreach group $row {
+            set nf [lindex [dict get $table [lindex $group 0]] 6]
+            lappend order {*}[interleave $group $nf]
+        }
+        set fingers {}
+        foreach name $order {
+            lassign [dict get $table $name] type w l d g s
+            lappend fingers [list [device_cell $type $w $l] $d $g $s {}]
+        }
+        lassign [draw_row $x $y $kind $fingers] right y
+        set width [expr {max($width, $right)}]
+    }
+    draw_spines $x $fixed
+    return [list $width $y]
+}
+
+set tracks {}
+set spines {}
+
+# OTA1 at the left, next to x and the op-amp input, then the op-amp, then OTA2 from the largest slice
+set x 30.0
+set y 3.0
+set height 0
+lassign [slice 45 $x $y {vdd vdd vss vss inp vcm inn xfb outp x outn1 vdump outn2 vdump tail tail vcasp vcasp vcasn vcasn}] right top_y
+set height [expr {max($height, $top_y)}]
+set x [expr {$right + 30.0}]
+lassign [opamp $x $y {vdd vdd vss vss inp x inn vcm out op ibias iop}] right top_y
+set height [expr {max($height, $top_y)}]
+foreach {units trim} {32 tf 16 t16 8 t8 4 t4 2 t2 1 t1} {
+    set x [expr {$right + 30.0}]
+    lassign [slice $units $x $y [list vdd vdd vss vss inp op inn vcm2 outp outp outn1 outn1 outn2 outn2 \
+        tail $trim vcasp vcasp vcasn vcasn]] right top_y
+    set height [expr {max($height, $top_y)}]
+}
+
+# top channel: one metal3 track a port, labelled at its left end
+set left 1.0
+set right [expr {$right + 1.0}]
+set track [expr {$height + 2.0}]
+foreach net $global_nets {
+    set ty($net) $track
+    rect m3 $left [expr {$track - 0.15}] $right [expr {$track + 0.15}]
+    set track [expr {$track + $track_pitch}]
+}
+foreach spine $spines {
+    lassign $spine net sx y0 y1 is_global
+    if {$is_global} {
+        set y1 $ty($net)
+        via 3 $sx $y1
+    }
+    rect m4 [expr {$sx - 0.15}] $y0 [expr {$sx + 0.15}] $y1
+}
+set index 1
+foreach net $ports {
+    box values [um $left] [um [expr {$ty($net) - 0.15}]] [um [expr {$left + 0.3}]] [um [expr {$ty($net) + 0.15}]]
+    label $net c m3
+    port make $index
+    incr index
+}
+
+# guard ring round the block, tied to vss at the top left
+set ring_top [expr {$track + 1.0}]
+box values [um -1.0] [um -1.0] [um [expr {$right + 1.0}]] [um $ring_top]
+sky130::subconn_guard_draw
+rect mcon -0.085 [expr {$ring_top - 0.085}] 0.085 [expr {$ring_top + 0.085}]
+rect m1 -0.2 [expr {$ring_top - 0.13}] 0.2 [expr {$ring_top + 0.13}]
+via 1 0 $ring_top
+rect m2 -0.1 $ty(vss) 0.1 $ring_top
+via 2 0 $ty(vss)
+rect m3 -0.2 [expr {$ty(vss) - 0.15}] $left [expr {$ty(vss) + 0.15}]
+
+file mkdir build/layout
+gds write build/layout/illo_int_c.gds
+quit -noprompt
