@@ -35,10 +35,12 @@ set finger_max 5
 
 set ports {vdd vss x xfb outp outn1 outn2 vcm vcm2 vdump vcasp vcasn tail iop tf t16 t8 t4 t2 t1}
 set global_nets [concat $ports op]
+set sensitive_nets {x xfb outp outn1 outn2 op}
 
 # grid
-set track_pitch 0.7
+set track_pitch 1.0
 set spine_pitch 0.8
+set channel_pitch 1.4
 set tap_drop 1.0
 
 snap internal
@@ -227,7 +229,7 @@ proc draw_row {x y kind fingers} {
             rect m2 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] $track
             via 2 $sx $track
         }
-        set xl [expr {min([tcl::mathfunc::min {*}$xs], $x - 1.0)}]
+        set xl [tcl::mathfunc::min {*}$xs]
         set xr [tcl::mathfunc::max {*}$xs]
         rect m3 [expr {$xl - 0.19}] [expr {$track - 0.15}] [expr {$xr + 0.19}] [expr {$track + 0.15}]
         dict lappend tracks $net [list $track $xl $xr]
@@ -236,22 +238,25 @@ proc draw_row {x y kind fingers} {
     return [list $right [expr {$track - $track_pitch + 0.8}]]
 }
 
-# Metal4 spines at the left of a block join the tracks of a net that runs in more than one channel;
+# Metal4 spines at the right of a block join the tracks of a net that runs in more than one channel;
 # nets of the level above are carried up to the top channel.
-proc draw_spines {x fixed} {
-    global tracks spines global_nets spine_pitch
-    set column [expr {$x - 2.2}]
+proc draw_spines {right fixed} {
+    global tracks spines global_nets spine_pitch sensitive_nets
+    set column [expr {$right + 2.2}]
     foreach net [lsort [dict keys $tracks]] {
         set list [dict get $tracks $net]
         set is_global [expr {[lsearch -exact $global_nets $net] >= 0}]
         if {[llength $list] < 2 && !$is_global && ![dict exists $fixed $net]} continue
         set ys {}
+        set quiet [expr {[lsearch -exact $sensitive_nets $net] < 0}]
         if {[dict exists $fixed $net]} {
             lassign [dict get $fixed $net] sx low
             lappend ys $low
         } else {
+            if {!$quiet} { set column [expr {$column + 2 * $spine_pitch}] }
             set sx $column
-            set column [expr {$column - $spine_pitch}]
+            set column [expr {$column + $spine_pitch}]
+            if {!$quiet} { set column [expr {$column + 2 * $spine_pitch}] }
         }
         foreach entry $list {
             lassign $entry ty xl xr
@@ -323,10 +328,13 @@ proc slice {units x y pins} {
         dict set table $name [list $nf $w_nc $slice_ncas_l [n $d] [n vcasn] [n $s]]
     }
 
-    # input pair common-centroid (inp and inn share one centre), a dummy at each end
-    set order [concat in_dummy [interleave {inp_0 inn_0 inn_1 inp_1} $nf_in] in_dummy]
+    # input pair as a cross-coupled quad: inp and inn share one centre in both directions, a dummy at each end
+    set order [concat in_dummy [interleave {inp_0 inn_0} $nf_in] in_dummy]
     lassign [draw_row $x $y n [device_fingers $table $order]] right y
     set width $right
+    set order [concat in_dummy [interleave {inn_1 inp_1} $nf_in] in_dummy]
+    lassign [draw_row $x $y n [device_fingers $table $order]] right y
+    set width [expr {max($width, $right)}]
 
     # nmos mirrors interdigitated, a and b alternating
     set order [interleave {na_diode nb_diode na_outn1 nb_outp na_outn2 nb_dummy} $nf_nm]
@@ -346,8 +354,7 @@ proc slice {units x y pins} {
     lassign [draw_row $x $y p [device_fingers $table $order]] right y
     set width [expr {max($width, $right)}]
 
-    draw_spines $x {}
-    return [list $width $y]
+    return [list [draw_spines $width {}] $y]
 }
 
 # Two-stage op-amp at ($x, $y), Cc under its rows
@@ -445,49 +452,60 @@ proc opamp {x y pins} {
         lassign [draw_row $x $y $kind $fingers] right y
         set width [expr {max($width, $right)}]
     }
-    draw_spines $x $fixed
-    return [list $width $y]
+    return [list [draw_spines $width $fixed] $y]
 }
 
 set tracks {}
 set spines {}
 
 # OTA1 at the left, next to x and the op-amp input, then the op-amp, then OTA2 from the largest slice
-set x 30.0
+set x 3.0
 set y 3.0
 set height 0
 lassign [slice 45 $x $y {vdd vdd vss vss inp vcm inn xfb outp x outn1 vdump outn2 vdump tail tail vcasp vcasp vcasn vcasn}] right top_y
 set height [expr {max($height, $top_y)}]
-set x [expr {$right + 30.0}]
+set x [expr {$right + 3.0}]
 lassign [opamp $x $y {vdd vdd vss vss inp x inn vcm out op ibias iop}] right top_y
 set height [expr {max($height, $top_y)}]
 foreach {units trim} {32 tf 16 t16 8 t8 4 t4 2 t2 1 t1} {
-    set x [expr {$right + 30.0}]
+    set x [expr {$right + 3.0}]
     lassign [slice $units $x $y [list vdd vdd vss vss inp op inn vcm2 outp outp outn1 outn1 outn2 outn2 \
         tail $trim vcasp vcasp vcasn vcasn]] right top_y
     set height [expr {max($height, $top_y)}]
 }
 
-# top channel: one metal3 track a port, labelled at its left end
+# top channel: one metal3 track a net, no longer than its spines need
+# Every picofarad on x, the outputs and op lags the integrator, so the tracks stand 1.4 um apart and
+# those nets never run side by side.
+set channel_order {vss x vdd xfb vcm vdump outn1 vcasp outp vcasn outn2 vcm2 op iop tail tf t16 t8 t4 t2 t1}
 set left 1.0
 set right [expr {$right + 1.0}]
 set track [expr {$height + 2.0}]
-foreach net $global_nets {
+foreach net $channel_order {
     set ty($net) $track
-    rect m3 $left [expr {$track - 0.15}] $right [expr {$track + 0.15}]
-    set track [expr {$track + $track_pitch}]
+    set span($net) {}
+    set track [expr {$track + $channel_pitch}]
 }
+lappend span(vss) -0.2
 foreach spine $spines {
     lassign $spine net sx y0 y1 is_global
     if {$is_global} {
         set y1 $ty($net)
         via 3 $sx $y1
+        lappend span($net) $sx
     }
     rect m4 [expr {$sx - 0.15}] $y0 [expr {$sx + 0.15}] $y1
 }
+foreach net $channel_order {
+    set xl [expr {[tcl::mathfunc::min {*}$span($net)] - 0.21}]
+    set xr [expr {[tcl::mathfunc::max {*}$span($net)] + 0.21}]
+    rect m3 $xl [expr {$ty($net) - 0.15}] $xr [expr {$ty($net) + 0.15}]
+    set label_x($net) $xl
+}
 set index 1
 foreach net $ports {
-    box values [um $left] [um [expr {$ty($net) - 0.15}]] [um [expr {$left + 0.3}]] [um [expr {$ty($net) + 0.15}]]
+    set xl $label_x($net)
+    box values [um $xl] [um [expr {$ty($net) - 0.15}]] [um [expr {$xl + 0.3}]] [um [expr {$ty($net) + 0.15}]]
     label $net c m3
     port make $index
     incr index
@@ -502,7 +520,6 @@ rect m1 -0.2 [expr {$ring_top - 0.13}] 0.2 [expr {$ring_top + 0.13}]
 via 1 0 $ring_top
 rect m2 -0.1 $ty(vss) 0.1 $ring_top
 via 2 0 $ty(vss)
-rect m3 -0.2 [expr {$ty(vss) - 0.15}] $left [expr {$ty(vss) + 0.15}]
 
 file mkdir build/layout
 gds write build/layout/illo_int_c.gds
