@@ -1,6 +1,10 @@
 * ILLO drawn integrator C alone at 250 kHz: net excess phase, output current against net input current, at codes 0, 13 and 31
 .param code=13
 .csparam supply={vdd}
+.include ../cells/illo_bias.spice
+.include ../cells/illo_dac.spice
+.include ../cells/illo_slice.spice
+.include ../cells/illo_opamp.spice
 .include power.inc
 .include fixture.inc
 

@@ -498,7 +498,7 @@ foreach spine $spines {
 }
 foreach net $channel_order {
     set xl [expr {[tcl::mathfunc::min {*}$span($net)] - 0.21}]
-    set xr [expr {[tcl::mathfunc::max {*}$span($net)] + 0.21}]
+    set xr [expr {max([tcl::mathfunc::max {*}$span($net)] + 0.21, $xl + 1.0)}]
     rect m3 $xl [expr {$ty($net) - 0.15}] $xr [expr {$ty($net) + 0.15}]
     set label_x($net) $xl
 }
