@@ -164,16 +164,21 @@ proc interleave {names nf} {
 # Places one row of fingers with its tap below and its channel of tracks above.
 # Every terminal is strapped straight up in metal2 to the track of its net in metal3.
 proc draw_row {x y kind fingers} {
-    global geom tracks track_pitch tap_drop
+    global geom tracks track_pitch tap_drop sensitive_nets
     set straps {}
     set base [expr {$y + $tap_drop + 0.6}]
     foreach finger $fingers {
+        if {[lindex $finger 0] eq "at"} continue
         set fg $geom([lindex $finger 0])
         set base [expr {max($base, $y + $tap_drop + 0.45 + [dict get $fg dy0] - [dict get $fg y0])}]
     }
     set cursor $x
     set top $base
     foreach finger $fingers {
+        if {[lindex $finger 0] eq "at"} {
+            set cursor [lindex $finger 1]
+            continue
+        }
         lassign $finger cell d g s b
         set fg $geom($cell)
         set ox [expr {$cursor - [dict get $fg x0]}]
@@ -182,13 +187,13 @@ proc draw_row {x y kind fingers} {
         getcell $cell child 0 0 parent [um $ox] [um $oy]
         set sd [dict get $fg sd]
         set mid [expr {$oy + ([dict get $fg dy0] + [dict get $fg dy1]) / 2.0}]
-        lappend straps [list $d [expr {$ox - $sd}] $mid 1]
-        lappend straps [list $s [expr {$ox + $sd}] $mid 1]
-        lappend straps [list $g $ox [expr {$oy + [dict get $fg gy]}] 1]
+        lappend straps [list $d [expr {$ox - $sd}] $mid]
+        lappend straps [list $s [expr {$ox + $sd}] $mid]
+        lappend straps [list $g $ox [expr {$oy + [dict get $fg gy]}]]
         if {[dict exists $fg tap]} {
-            lappend straps [list $b [expr {$ox - 1.0}] [expr {$oy + [dict get $fg tap]}] 1]
+            lappend straps [list $b [expr {$ox - 1.0}] [expr {$oy + [dict get $fg tap]}]]
             lassign [dict get $fg ring] rx ry
-            lappend straps [list vdd [expr {$ox + $rx}] [expr {$oy + $ry}] 1]
+            lappend straps [list vdd [expr {$ox + $rx}] [expr {$oy + $ry}]]
         }
         set top [expr {max($top, $oy + [dict get $fg y1])}]
         set cursor [expr {$cursor + [dict get $fg x1] - [dict get $fg x0] + 0.4}]
@@ -210,16 +215,30 @@ proc draw_row {x y kind fingers} {
     }
     rect mcon [expr {$x - 1.085}] [expr {$tap - 0.085}] [expr {$x - 0.915}] [expr {$tap + 0.085}]
     rect m1 [expr {$x - 1.2}] [expr {$tap - 0.13}] [expr {$x - 0.8}] [expr {$tap + 0.13}]
-    lappend straps [list $tapnet [expr {$x - 1.0}] $tap 1]
+    lappend straps [list $tapnet [expr {$x - 1.0}] $tap]
 
-    # channel: one metal3 track a net
+    # Channel: one metal3 track a net, with a free track on each side of x, op and the outputs.
+    # The same net of slices side by side (u16_da, u8_da) shares one track height.
     set nets {}
+    set keys {}
     foreach strap $straps {
         set net [lindex $strap 0]
         if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+        set key [regsub {^u[0-9]+_} $net ""]
+        if {[lsearch -exact $keys $key] < 0} { lappend keys $key }
     }
-    set track [expr {$top + 0.9}]
+    set first [expr {$top + 0.9}]
+    set track $first
+    foreach key $keys {
+        set lone [expr {[lsearch -exact $sensitive_nets $key] >= 0}]
+        if {$lone && $track > $first} { set track [expr {$track + $track_pitch}] }
+        set slot($key) $track
+        set track [expr {$track + $track_pitch}]
+        if {$lone} { set track [expr {$track + $track_pitch}] }
+    }
+    set end $track
     foreach net $nets {
+        set track $slot([regsub {^u[0-9]+_} $net ""])
         set xs {}
         foreach strap $straps {
             lassign $strap n sx sy
@@ -233,30 +252,71 @@ proc draw_row {x y kind fingers} {
         set xr [tcl::mathfunc::max {*}$xs]
         rect m3 [expr {$xl - 0.19}] [expr {$track - 0.15}] [expr {$xr + 0.19}] [expr {$track + 0.15}]
         dict lappend tracks $net [list $track $xl $xr]
-        set track [expr {$track + $track_pitch}]
     }
-    return [list $right [expr {$track - $track_pitch + 0.8}]]
+    return [list $right [expr {$end - $track_pitch + 0.8}]]
 }
 
-# Metal4 spines at the right of a block join the tracks of a net that runs in more than one channel;
-# nets of the level above are carried up to the top channel.
-proc draw_spines {right fixed} {
+# Nets that need a spine: those in more than one channel, and those of the level above
+proc spine_nets {rows fixed} {
+    global global_nets
+    set count [dict create]
+    foreach row $rows {
+        lassign $row kind fingers
+        set nets [list [expr {$kind eq "n" ? "vss" : "vdd"}]]
+        foreach finger $fingers {
+            if {[lindex $finger 0] eq "at"} continue
+            lassign $finger cell d g s b
+            lappend nets $d $g $s
+            if {$b ne ""} { lappend nets $b vdd }
+        }
+        foreach net [lsort -unique $nets] { dict incr count $net }
+    }
+    set out {}
+    dict for {net n} $count {
+        if {[dict exists $fixed $net]} continue
+        if {$n > 1 || [lsearch -exact $global_nets $net] >= 0} { lappend out $net }
+    }
+    return [lsort $out]
+}
+
+# Width of the spine column of a block, so that a block with its spines on the left can be placed
+proc spine_width {rows fixed} {
+    global sensitive_nets spine_pitch
+    set width 2.2
+    foreach net [spine_nets $rows $fixed] {
+        set width [expr {$width + $spine_pitch * ([lsearch -exact $sensitive_nets $net] >= 0 ? 5 : 1)}]
+    }
+    return $width
+}
+
+# Metal4 spines beside a block join the tracks of a net that runs in more than one channel;
+# nets of the level above are carried up to the top channel. Sensitive nets keep two free
+# columns on each side.
+proc draw_spines {edge dir rows fixed local} {
     global tracks spines global_nets spine_pitch sensitive_nets
-    set column [expr {$right + 2.2}]
-    foreach net [lsort [dict keys $tracks]] {
+    set column [expr {$edge + $dir * 2.2}]
+    set step [expr {$dir * $spine_pitch}]
+    set nets [concat [spine_nets $rows $fixed] [dict keys $fixed]]
+    foreach net $nets {
+        if {[dict exists $local $net]} {
+            set start [dict get $local $net]
+            if {![info exists next($start)]} { set next($start) $start }
+            set sx $next($start)
+            set next($start) [expr {$sx + $spine_pitch}]
+            dict set fixed $net [list $sx [lindex [lindex [dict get $tracks $net] 0] 0]]
+        }
         set list [dict get $tracks $net]
         set is_global [expr {[lsearch -exact $global_nets $net] >= 0}]
-        if {[llength $list] < 2 && !$is_global && ![dict exists $fixed $net]} continue
+        set lone [expr {[lsearch -exact $sensitive_nets $net] >= 0}]
         set ys {}
-        set quiet [expr {[lsearch -exact $sensitive_nets $net] < 0}]
         if {[dict exists $fixed $net]} {
             lassign [dict get $fixed $net] sx low
             lappend ys $low
         } else {
-            if {!$quiet} { set column [expr {$column + 2 * $spine_pitch}] }
+            if {$lone} { set column [expr {$column + 2 * $step}] }
             set sx $column
-            set column [expr {$column + $spine_pitch}]
-            if {!$quiet} { set column [expr {$column + 2 * $spine_pitch}] }
+            set column [expr {$column + $step}]
+            if {$lone} { set column [expr {$column + 2 * $step}] }
         }
         foreach entry $list {
             lassign $entry ty xl xr
@@ -267,7 +327,33 @@ proc draw_spines {right fixed} {
         lappend spines [list $net $sx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $is_global]
     }
     set tracks {}
-    return $column
+    return [expr {$column - $step}]
+}
+
+# Rows stacked from $y up with their spines on one side; returns the outer end of the spines and the top.
+# Nets in $local have their spines in columns of their own, starting at the x given for each.
+proc draw_block {x y rows fixed side {local {}}} {
+    set width $x
+    foreach row $rows {
+        lassign $row kind fingers
+        lassign [draw_row $x $y $kind $fingers] right y
+        set width [expr {max($width, $right)}]
+    }
+    if {$side eq "right"} {
+        return [list [draw_spines $width 1 $rows $fixed $local] $y]
+    }
+    return [list [draw_spines [expr {$x - 1.4}] -1 $rows $fixed $local] $y]
+}
+
+# Width of a row of fingers as draw_row places them
+proc row_width {fingers} {
+    global geom
+    set width -0.4
+    foreach finger $fingers {
+        set fg $geom([lindex $finger 0])
+        set width [expr {$width + [dict get $fg x1] - [dict get $fg x0] + 0.4}]
+    }
+    return $width
 }
 
 # Devices of a block: name type w l d g s nf (body taken from the row)
@@ -281,14 +367,14 @@ proc device_fingers {table names} {
     return $out
 }
 
-# Transconductor slice of $units units at ($x, $y); $pins maps its ports to nets of the top
-proc slice {units x y pins} {
+# Rows of one transconductor slice of $units units, bottom up; $pins maps its ports to nets of the top
+proc slice_rows {units tag pins} {
     global slice_in_w slice_in_l slice_pmir_w slice_pmir_l slice_pcas_w slice_pcas_l
     global slice_nmir_w slice_nmir_l slice_ncas_w slice_ncas_l finger_in_max finger_max
     set net [dict create]
     foreach local {da db sp1 sn1 pa_d pa_outp pa_feed pb_d pb_outn1 pb_outn2 pb_feed
                    na nb na_d na_outn1 na_outn2 nb_d nb_outp} {
-        dict set net $local "s${x}_$local"
+        dict set net $local "${tag}_$local"
     }
     set net [dict merge $net $pins]
     set vss [dict get $net vss]
@@ -329,38 +415,26 @@ proc slice {units x y pins} {
     }
 
     # input pair as a cross-coupled quad: inp and inn share one centre in both directions, a dummy at each end
-    set order [concat in_dummy [interleave {inp_0 inn_0} $nf_in] in_dummy]
-    lassign [draw_row $x $y n [device_fingers $table $order]] right y
-    set width $right
-    set order [concat in_dummy [interleave {inn_1 inp_1} $nf_in] in_dummy]
-    lassign [draw_row $x $y n [device_fingers $table $order]] right y
-    set width [expr {max($width, $right)}]
+    set rows {}
+    lappend rows [list n [device_fingers $table [concat in_dummy [interleave {inp_0 inn_0} $nf_in] in_dummy]]]
+    lappend rows [list n [device_fingers $table [concat in_dummy [interleave {inn_1 inp_1} $nf_in] in_dummy]]]
 
-    # nmos mirrors interdigitated, a and b alternating
-    set order [interleave {na_diode nb_diode na_outn1 nb_outp na_outn2 nb_dummy} $nf_nm]
-    lassign [draw_row $x $y n [device_fingers $table $order]] right y
-    set width [expr {max($width, $right)}]
-
-    set order [interleave {na_diode_cas nb_diode_cas na_outn1_cas nb_outp_cas na_outn2_cas} $nf_nc]
-    lassign [draw_row $x $y n [device_fingers $table $order]] right y
-    set width [expr {max($width, $right)}]
-
-    set order [interleave {pa_diode_cas pb_diode_cas pa_outp_cas pb_outn1_cas pa_feed_cas pb_outn2_cas pb_feed_cas} $nf_pc]
-    lassign [draw_row $x $y p [device_fingers $table $order]] right y
-    set width [expr {max($width, $right)}]
-
-    # pmos mirrors interdigitated, a and b alternating
-    set order [interleave {pa_diode pb_diode pa_outp pb_outn1 pa_feed pb_outn2 pa_dummy pb_feed} $nf_pm]
-    lassign [draw_row $x $y p [device_fingers $table $order]] right y
-    set width [expr {max($width, $right)}]
-
-    return [list [draw_spines $width {}] $y]
+    # mirrors and cascodes interdigitated, a and b alternating
+    lappend rows [list n [device_fingers $table \
+        [interleave {na_diode nb_diode na_outn1 nb_outp na_outn2 nb_dummy} $nf_nm]]]
+    lappend rows [list n [device_fingers $table \
+        [interleave {na_diode_cas nb_diode_cas na_outn1_cas nb_outp_cas na_outn2_cas} $nf_nc]]]
+    lappend rows [list p [device_fingers $table \
+        [interleave {pa_diode_cas pb_diode_cas pa_outp_cas pb_outn1_cas pa_feed_cas pb_outn2_cas pb_feed_cas} $nf_pc]]]
+    lappend rows [list p [device_fingers $table \
+        [interleave {pa_diode pb_diode pa_outp pb_outn1 pa_feed pb_outn2 pa_dummy pb_feed} $nf_pm]]]
+    return $rows
 }
 
 # Two-stage op-amp at ($x, $y), Cc under its rows
 proc opamp {x y pins} {
     global amp_bias amp_sink amp_sref amp_sinka amp_in amp_deg amp_rdio amp_load amp_ldeg
-    global amp_out amp_pref amp_nula amp_null amp_nulb amp_cc finger_max finger_in_max geom
+    global amp_out amp_pref amp_nula amp_null amp_nulb amp_cc geom
     set net [dict create]
     foreach local {s1 s2 d1 dm mid ng p1 p2 q1 q2 z nz pb na} { dict set net $local "amp_$local" }
     set net [dict merge $net $pins]
@@ -368,7 +442,7 @@ proc opamp {x y pins} {
     set vss [n vss]
     set vdd [n vdd]
 
-    # Cc with its top plate on out, spines of out and z run up through the plates' metal4
+    # Cc with its top plate on out; the spines of out and z run up from the plates' metal4
     lassign $amp_cc cw cl
     set cap [string map {. p} "illo_cap_mim_m3_1_w${cw}_l${cl}"]
     load $cap -silent
@@ -417,62 +491,84 @@ proc opamp {x y pins} {
     add rcopy pfet_01v8_lvt $amp_pref 4 [n ng] [n pb] $vdd
     add nula pfet_01v8_lvt $amp_nula 1 [n na] [n na] $vdd
 
-    # nulling device and its replica, each in an isolated p-well with the body on its source
-    set fingers {}
-    foreach {wl d g s b} [list $amp_null [n z] [n nz] [n d1] [n d1] $amp_nulb [n nz] [n nz] [n na] [n na]] {
-        lassign $wl w l
-        lappend fingers [list [iso_cell nfet_01v8_lvt $w $l] $d $g $s $b]
-    }
-    lassign [draw_row $x $y n $fingers] right y
-    set width $right
-    set y [expr {$y + 3.0}]
-
-    # every ibias mirror in two rows, the tails interdigitated about the bias diode
+    # The rows that touch d1 (input pair, nulling device, load and output device) are stacked, so d1
+    # stays short: every 50 fF on it lags the integrator by about a quarter degree.
     set plan {
-        {{tail1 tail2 bias} {sref sinka}}
-        {{sink_a sink_b sink_c}}
-        {{in_dummy} {in1 in2} {in_dummy}}
-        {{deg1 rdio deg2}}
-        p {{load1 load2} {ldeg1a ldeg2a ldeg1b ldeg2b}}
-        {{pref nulc rcopy} {out} {nula}}
+        n {{tail1 tail2 bias} {sref sinka}}
+        n {{sink_a sink_b sink_c}}
+        n {{deg1 rdio deg2}}
+        n {{in_dummy} {in1 in2} {in_dummy}}
+        iso {}
+        p {{load1 load2} {out}}
+        p {{ldeg1a ldeg2a ldeg1b ldeg2b} {pref nulc rcopy} {nula}}
     }
-    set kind n
-    foreach row $plan {
-        if {$row eq "p"} { set kind p; continue }
-        set order {}
-        foreach group $row {
-            set nf [lindex [dict get $table [lindex $group 0]] 6]
-            lappend order {*}[interleave $group $nf]
-        }
+    set rows {}
+    foreach {kind groups} $plan {
         set fingers {}
-        foreach name $order {
-            lassign [dict get $table $name] type w l d g s
-            lappend fingers [list [device_cell $type $w $l] $d $g $s {}]
+        if {$kind eq "iso"} {
+            # nulling device and its replica, each in an isolated p-well with the body on its source
+            foreach {wl d g s b} [list $amp_null [n z] [n nz] [n d1] [n d1] $amp_nulb [n nz] [n nz] [n na] [n na]] {
+                lassign $wl w l
+                lappend fingers [list [iso_cell nfet_01v8_lvt $w $l] $d $g $s $b]
+            }
+            lappend rows [list n $fingers]
+            continue
         }
-        lassign [draw_row $x $y $kind $fingers] right y
-        set width [expr {max($width, $right)}]
+        foreach group $groups {
+            set nf [lindex [dict get $table [lindex $group 0]] 6]
+            foreach name [interleave $group $nf] {
+                lassign [dict get $table $name] type w l d g s
+                lappend fingers [list [device_cell $type $w $l] $d $g $s {}]
+            }
+        }
+        lappend rows [list $kind $fingers]
     }
-    return [list [draw_spines $width $fixed] $y]
+    return [draw_block $x $y $rows $fixed right]
 }
 
 set tracks {}
 set spines {}
-
-# OTA1 at the left, next to x and the op-amp input, then the op-amp, then OTA2 from the largest slice
-set x 3.0
 set y 3.0
-set height 0
-lassign [slice 45 $x $y {vdd vdd vss vss inp vcm inn xfb outp x outn1 vdump outn2 vdump tail tail vcasp vcasp vcasn vcasn}] right top_y
-set height [expr {max($height, $top_y)}]
-set x [expr {$right + 3.0}]
-lassign [opamp $x $y {vdd vdd vss vss inp x inn vcm out op ibias iop}] right top_y
-set height [expr {max($height, $top_y)}]
+
+# OTA2: the six slices side by side in shared rows, so that op and the outputs stay short.
+# Each slice keeps its inner nets on spines of its own, just right of it.
+set ota2 {}
+set local {}
+set x 3.0
 foreach {units trim} {32 tf 16 t16 8 t8 4 t4 2 t2 1 t1} {
-    set x [expr {$right + 3.0}]
-    lassign [slice $units $x $y [list vdd vdd vss vss inp op inn vcm2 outp outp outn1 outn1 outn2 outn2 \
-        tail $trim vcasp vcasp vcasn vcasn]] right top_y
-    set height [expr {max($height, $top_y)}]
+    set rows [slice_rows $units "u$units" [list vdd vdd vss vss inp op inn vcm2 outp outp outn1 outn1 \
+        outn2 outn2 tail $trim vcasp vcasp vcasn vcasn]]
+    set width 0
+    foreach row $rows { set width [expr {max($width, [row_width [lindex $row 1]])}] }
+    set own {}
+    foreach net [spine_nets $rows {}] {
+        if {[string match "u${units}_*" $net] || $net eq $trim} { lappend own $net }
+    }
+    foreach net $own { dict set local $net [expr {$x + $width + 2.2}] }
+    if {$ota2 eq ""} {
+        foreach row $rows { lappend ota2 [list [lindex $row 0] [list [list at $x]]] }
+    }
+    set merged {}
+    foreach old $ota2 new $rows {
+        lappend merged [list [lindex $old 0] [concat [lindex $old 1] [list [list at $x]] [lindex $new 1]]]
+    }
+    set ota2 $merged
+    set x [expr {$x + $width + 2.2 + [llength $own] * $spine_pitch + 2.0}]
 }
+set ota2 [lmap row $ota2 { list [lindex $row 0] [concat [lindex $row 1] [list [list at $x]]] }]
+lassign [draw_block 3.0 $y $ota2 {} right $local] right height
+
+# op-amp next, its out spine at its left beside OTA2's op spine
+lassign [opamp [expr {$right + 3.0}] $y {vdd vdd vss vss inp x inn vcm out op ibias iop}] right top_y
+set height [expr {max($height, $top_y)}]
+
+# OTA1 last, its spines on the left so that x meets the op-amp input at once
+set ota1 [slice_rows 45 u45 {vdd vdd vss vss inp vcm inn xfb outp x outn1 vdump outn2 vdump tail tail
+    vcasp vcasp vcasn vcasn}]
+set x [expr {$right + 3.0 + [spine_width $ota1 {}]}]
+lassign [draw_block $x $y $ota1 {} left] edge top_y
+set height [expr {max($height, $top_y)}]
+set right [lindex [selected_bbox ""] 2]
 
 # top channel: one metal3 track a net, no longer than its spines need
 # Every picofarad on x, the outputs and op lags the integrator, so the tracks stand 1.4 um apart and
