@@ -12,21 +12,21 @@ set slice_nmir_l 3
 set slice_ncas_w 0.42
 set slice_ncas_l 0.5
 
-# op-amp sizes, as W L
-set amp_bias {8 16}
-set amp_sink {16 16}
-set amp_sref {2 16}
-set amp_sinka {4 16}
-set amp_in {20 8}
-set amp_deg {0.62 13}
-set amp_rdio {0.5 12}
-set amp_load {8 8}
-set amp_ldeg {6 20}
-set amp_out {12 4}
-set amp_pref {16 4}
-set amp_nula {0.5 4}
-set amp_null {0.78 4}
-set amp_nulb {0.5 8}
+# op-amp sizes, as W L and fingers
+set amp_bias {8 16 2}
+set amp_sink {16 16 2}
+set amp_sref {2 16 1}
+set amp_sinka {4 16 1}
+set amp_in {20 8 4}
+set amp_deg {0.62 13 1}
+set amp_rdio {0.5 12 1}
+set amp_load {8 8 2}
+set amp_ldeg {6 20 1}
+set amp_out {12 4 3}
+set amp_pref {16 4 4}
+set amp_nula {0.5 4 1}
+set amp_null {0.78 4 1}
+set amp_nulb {0.5 8 1}
 set amp_cc {31.62 31.62}
 
 # widest finger: input pairs, other devices
@@ -43,7 +43,6 @@ set spine_pitch 0.8
 set channel_pitch 1.4
 set tap_drop 1.0
 
-snap internal
 drc off
 set top illo_int_c
 load $top -silent
@@ -83,7 +82,9 @@ proc split_width {w wmax} {
     error "no finger split for W=$w"
 }
 
-# One finger from the kit's generator, kept as a cell of its own
+# One finger from the kit's generator, kept as a cell of its own.
+# Every finger is a device of its own, so that fingers of matched devices can be interleaved in a row;
+# LVS merges the parallel fingers back into the schematic's device.
 proc device_cell {type w l} {
     global geom top
     set name [string map {. p} "illo_${type}_w${w}_l${l}"]
@@ -102,6 +103,7 @@ proc device_cell {type w l} {
         dict set g dy0 [lindex $diff 1]
         dict set g dy1 [lindex $diff 3]
         dict set g gy [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0}]
+        # source and drain contacts sit 0.145 um off the gate edge (the generator's gate_to_diffcont)
         dict set g sd [expr {$l / 2.0 + 0.145}]
         set geom($name) $g
         load $top -silent
@@ -434,7 +436,7 @@ proc slice_rows {units tag pins} {
 # Two-stage op-amp at ($x, $y), Cc under its rows
 proc opamp {x y pins} {
     global amp_bias amp_sink amp_sref amp_sinka amp_in amp_deg amp_rdio amp_load amp_ldeg
-    global amp_out amp_pref amp_nula amp_null amp_nulb amp_cc geom
+    global amp_out amp_pref amp_nula amp_null amp_nulb amp_cc
     set net [dict create]
     foreach local {s1 s2 d1 dm mid ng p1 p2 q1 q2 z nz pb na} { dict set net $local "amp_$local" }
     set net [dict merge $net $pins]
@@ -461,35 +463,36 @@ proc opamp {x y pins} {
     set y [expr {$cy + [lindex $m4 3] + 1.5}]
 
     set table [dict create]
-    proc add {name type wl nf d g s} {
+    proc add {name type size d g s} {
         upvar table table
-        lassign $wl w l
-        set fw [expr {$w / $nf}]
+        lassign $size w l nf
+        set fw [format %g [expr {round(100.0 * $w / $nf) / 100.0}]]
         dict set table $name [list $type $fw $l $d $g $s $nf]
     }
-    add bias nfet_01v8 $amp_bias 2 [n ibias] [n ibias] $vss
-    add tail1 nfet_01v8 $amp_bias 2 [n s1] [n ibias] $vss
-    add tail2 nfet_01v8 $amp_bias 2 [n s2] [n ibias] $vss
-    add sref nfet_01v8 $amp_sref 1 [n pb] [n ibias] $vss
-    add sinka nfet_01v8 $amp_sinka 1 [n na] [n ibias] $vss
-    foreach name {sink_a sink_b sink_c} { add $name nfet_01v8 $amp_sink 2 [n out] [n ibias] $vss }
-    add in1 nfet_01v8_lvt $amp_in 4 [n d1] [n inp] [n s1]
-    add in2 nfet_01v8_lvt $amp_in 4 [n dm] [n inn] [n s2]
-    add in_dummy nfet_01v8_lvt [list [expr {[lindex $amp_in 0] / 4.0}] [lindex $amp_in 1]] 1 $vss $vss $vss
-    add deg1 nfet_01v8_lvt $amp_deg 1 [n s1] [n ng] [n mid]
-    add deg2 nfet_01v8_lvt $amp_deg 1 [n mid] [n ng] [n s2]
-    add rdio nfet_01v8_lvt $amp_rdio 1 [n ng] [n ng] [n mid]
-    add load1 pfet_01v8_lvt $amp_load 2 [n d1] [n dm] [n p1]
-    add load2 pfet_01v8_lvt $amp_load 2 [n dm] [n dm] [n p2]
-    add ldeg1a pfet_01v8_lvt $amp_ldeg 1 [n p1] $vss [n q1]
-    add ldeg1b pfet_01v8_lvt $amp_ldeg 1 [n q1] $vss $vdd
-    add ldeg2a pfet_01v8_lvt $amp_ldeg 1 [n p2] $vss [n q2]
-    add ldeg2b pfet_01v8_lvt $amp_ldeg 1 [n q2] $vss $vdd
-    add out pfet_01v8_lvt $amp_out 3 [n out] [n d1] $vdd
-    add pref pfet_01v8_lvt $amp_pref 4 [n pb] [n pb] $vdd
-    add nulc pfet_01v8_lvt $amp_pref 4 [n nz] [n pb] $vdd
-    add rcopy pfet_01v8_lvt $amp_pref 4 [n ng] [n pb] $vdd
-    add nula pfet_01v8_lvt $amp_nula 1 [n na] [n na] $vdd
+    add bias nfet_01v8 $amp_bias [n ibias] [n ibias] $vss
+    add tail1 nfet_01v8 $amp_bias [n s1] [n ibias] $vss
+    add tail2 nfet_01v8 $amp_bias [n s2] [n ibias] $vss
+    add sref nfet_01v8 $amp_sref [n pb] [n ibias] $vss
+    add sinka nfet_01v8 $amp_sinka [n na] [n ibias] $vss
+    foreach name {sink_a sink_b sink_c} { add $name nfet_01v8 $amp_sink [n out] [n ibias] $vss }
+    add in1 nfet_01v8_lvt $amp_in [n d1] [n inp] [n s1]
+    add in2 nfet_01v8_lvt $amp_in [n dm] [n inn] [n s2]
+    lassign $amp_in w l nf
+    add in_dummy nfet_01v8_lvt [list [expr {double($w) / $nf}] $l 1] $vss $vss $vss
+    add deg1 nfet_01v8_lvt $amp_deg [n s1] [n ng] [n mid]
+    add deg2 nfet_01v8_lvt $amp_deg [n mid] [n ng] [n s2]
+    add rdio nfet_01v8_lvt $amp_rdio [n ng] [n ng] [n mid]
+    add load1 pfet_01v8_lvt $amp_load [n d1] [n dm] [n p1]
+    add load2 pfet_01v8_lvt $amp_load [n dm] [n dm] [n p2]
+    add ldeg1a pfet_01v8_lvt $amp_ldeg [n p1] $vss [n q1]
+    add ldeg1b pfet_01v8_lvt $amp_ldeg [n q1] $vss $vdd
+    add ldeg2a pfet_01v8_lvt $amp_ldeg [n p2] $vss [n q2]
+    add ldeg2b pfet_01v8_lvt $amp_ldeg [n q2] $vss $vdd
+    add out pfet_01v8_lvt $amp_out [n out] [n d1] $vdd
+    add pref pfet_01v8_lvt $amp_pref [n pb] [n pb] $vdd
+    add nulc pfet_01v8_lvt $amp_pref [n nz] [n pb] $vdd
+    add rcopy pfet_01v8_lvt $amp_pref [n ng] [n pb] $vdd
+    add nula pfet_01v8_lvt $amp_nula [n na] [n na] $vdd
 
     # The rows that touch d1 (input pair, nulling device, load and output device) are stacked, so d1
     # stays short: every 50 fF on it lags the integrator by about a quarter degree.
@@ -507,8 +510,8 @@ proc opamp {x y pins} {
         set fingers {}
         if {$kind eq "iso"} {
             # nulling device and its replica, each in an isolated p-well with the body on its source
-            foreach {wl d g s b} [list $amp_null [n z] [n nz] [n d1] [n d1] $amp_nulb [n nz] [n nz] [n na] [n na]] {
-                lassign $wl w l
+            foreach {size d g s b} [list $amp_null [n z] [n nz] [n d1] [n d1] $amp_nulb [n nz] [n nz] [n na] [n na]] {
+                lassign $size w l
                 lappend fingers [list [iso_cell nfet_01v8_lvt $w $l] $d $g $s $b]
             }
             lappend rows [list n $fingers]
@@ -574,7 +577,6 @@ set right [lindex [selected_bbox ""] 2]
 # Every picofarad on x, the outputs and op lags the integrator, so the tracks stand 1.4 um apart and
 # those nets never run side by side.
 set channel_order {vss x vdd xfb vcm vdump outn1 vcasp outp vcasn outn2 vcm2 op iop tail tf t16 t8 t4 t2 t1}
-set left 1.0
 set right [expr {$right + 1.0}]
 set track [expr {$height + 2.0}]
 foreach net $channel_order {
