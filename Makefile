@@ -43,5 +43,10 @@ plots: deps
 	$(PYTHON) doc/plots.py
 
 
+# Magic exits 0 even when the script fails, so the GDS is removed first and checked after.
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/illo_int_c.tcl > /dev/null
+	mkdir -p build/layout
+	rm -f build/layout/illo_int_c.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/illo_int_c.tcl \
+		< /dev/null > build/layout.log 2>&1 || true
+	@test -s build/layout/illo_int_c.gds || { tail -5 build/layout.log; echo "layout: no GDS written"; exit 1; }
