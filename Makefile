@@ -8,13 +8,13 @@ BENCH ?= tone
 CROSSINGS := sf fs ss ff slow_hot fast_hot_low slow_passives_low fast_passives_high fast_cold
 CROSSING_BENCHES := lag trim fullscale dcgain ac
 
-.PHONY: deps main test pytest signoff sim lag design plots crossings montecarlo
+.PHONY: deps main test pytest signoff sim lag design plots layout crossings montecarlo
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --no-cache-dir --quiet numpy scipy pytest
 
-main: deps
+main: deps layout
 	signoff sim $(CONFIG) tone --corner tt
 
 # each stage prints its own time
@@ -28,7 +28,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/; signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "=== signoff run $$config"; \
 		signoff run $$config || status=$$?; \
@@ -36,17 +36,17 @@ signoff:
 	echo "--- signoff/pending"; grep -vE '^\s*$$' signoff/pending || true; \
 	exit $$status
 
-sim: deps
+sim: deps layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-lag: deps
+lag: deps layout
 	signoff sim $(CONFIG) lag --corner tt
 
 design: deps
 	$(PYTHON) -m illo.ladder
 
-plots: deps
-	$(PYTHON) doc/plots.py
+plots: layout
+	$(PYTHON_EXE) doc/plot_layout.py
 
 # outside CI: the shortest benches at the crossings, one log a corner in build/crossings/
 crossings: deps
@@ -63,3 +63,11 @@ crossings: deps
 montecarlo: deps
 	@mkdir -p build/montecarlo
 	signoff sim $(CONFIG) dcgain --corner tt --samples 300 2>&1 | tee build/montecarlo/dcgain.log
+
+# Magic exits 0 even when the script fails, so the GDS is removed first and checked after.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/illo_int_c.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/illo_int_c.tcl \
+		< /dev/null > build/layout.log 2>&1 || true
+	@test -s build/layout/illo_int_c.gds || { tail -5 build/layout.log; echo "layout: no GDS written"; exit 1; }
