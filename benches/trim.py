@@ -7,6 +7,7 @@ against the 27 C cut-off at 1.8 V, and code_error against the best code: the cod
 """
 
 import os
+import re
 import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -22,9 +23,22 @@ SETTLE = 12e-6
 STOP = 32e-6
 
 
+def upper_levels(netlist_text):
+    """Upper-level cells that the deck adds: those that the sign-off netlist does not define.
+
+    A drawn integrator comes extracted in the netlist, and a second definition from cells/
+    would replace it.
+    """
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.IGNORECASE | re.MULTILINE))
+    return [name for name in ("illo_int_c", "illo_int_l", "illo") if name.lower() not in
+            {d.lower() for d in defined}]
+
+
 def deck():
     bench = os.path.join(ROOT, "benches")
     cells = os.path.join(ROOT, "cells")
+    with open(os.environ["SIGNOFF_NETLIST"]) as netlist:
+        levels = upper_levels(netlist.read())
     return "\n".join([
         "* ILLO trim bench",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -32,9 +46,7 @@ def deck():
         f".temp {TRIM_TEMP:g}",
         f".param vdd={TRIM_VDD:g}",
         ".param code=0",
-        f".include {cells}/illo_int_c.spice",
-        f".include {cells}/illo_int_l.spice",
-        f".include {cells}/illo.spice",
+        *[f".include {cells}/{name}.spice" for name in levels],
         f".include {bench}/power.inc",
         f".include {bench}/fixture.inc",
         "xdut vdd 0 iin iout iptat trim4 trim3 trim2 trim1 trim0 illo",
