@@ -1,9 +1,12 @@
 * ILLO bias: PTAT tails and bias currents, cascode biases, VCM and the dump node
 .subckt illo_bias vdd vss iptat vcm vcm2 vdump vcasp vcasn t1 t2a t2b t3 iop1 iop2 iop3 idac1 idac2 idac3
 
-* PTAT input and 2 uA copies
-* Every mirror is built of equal 1 uA fingers (pmos W=4, nmos W=2), because a single wide copy reads 9% off
-* its narrow diode.
+* PTAT input and copies
+* Every mirror is built of equal fingers (pmos W=4, nmos W=2 at 1 uA), because a single wide copy reads 9% off
+* its narrow diode. The DAC feeds (W=4.6) and the OTA1 tail fingers (W=2.3) are 15% wider and carry 20%
+* more, because the width effect adds to the ratio. Every slice then runs at 1.2 times the first cut's
+* density: at 1.0 the OTA1 and OTA2 of integrator 1 sat at 94% of their tails at -20 C. The supply current
+* sets the limit.
 xin_a iptat iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xin_b iptat iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xiop1_a iop1 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
@@ -12,58 +15,58 @@ xiop2_a iop2 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 p
 xiop2_b iop2 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xiop3_a iop3 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xiop3_b iop3 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xidac1_a idac1 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xidac1_b idac1 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xidac2_a idac2 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xidac2_b idac2 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xidac3_a idac3 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xidac3_b idac3 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xidac1_a idac1 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.6 l=4 ad=1.334 as=1.334 pd=10.36 ps=10.36
+xidac1_b idac1 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.6 l=4 ad=1.334 as=1.334 pd=10.36 ps=10.36
+xidac2_a idac2 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.6 l=4 ad=1.334 as=1.334 pd=10.36 ps=10.36
+xidac2_b idac2 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.6 l=4 ad=1.334 as=1.334 pd=10.36 ps=10.36
+xidac3_a idac3 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.6 l=4 ad=1.334 as=1.334 pd=10.36 ps=10.36
+xidac3_b idac3 iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.6 l=4 ad=1.334 as=1.334 pd=10.36 ps=10.36
 
 * nmos bias and OTA1 tail sinks
 xnbias_feed_a nbias iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xnbias_feed_b nbias iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xnbias_a nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xnbias_b nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt1_0 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt1_1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt1_2 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt1_3 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt1_4 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt1_5 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt1_6 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt1_7 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt1_8 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt1_9 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2a_0 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2a_1 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2a_2 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2a_3 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2a_4 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2a_5 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2a_6 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2a_7 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2a_8 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2a_9 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2b_0 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2b_1 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2b_2 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2b_3 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2b_4 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2b_5 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2b_6 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2b_7 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2b_8 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt2b_9 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt3_0 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt3_1 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt3_2 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt3_3 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt3_4 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt3_5 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt3_6 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt3_7 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt3_8 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xt3_9 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xt1_0 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt1_1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt1_2 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt1_3 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt1_4 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt1_5 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt1_6 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt1_7 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt1_8 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt1_9 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2a_0 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2a_1 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2a_2 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2a_3 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2a_4 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2a_5 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2a_6 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2a_7 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2a_8 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2a_9 t2a nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2b_0 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2b_1 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2b_2 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2b_3 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2b_4 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2b_5 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2b_6 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2b_7 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2b_8 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt2b_9 t2b nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt3_0 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt3_1 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt3_2 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt3_3 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt3_4 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt3_5 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt3_6 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt3_7 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt3_8 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
+xt3_9 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.76 ps=5.76
 
 * vcm replica of the input pair over the tail drop
 * The replica runs at the pair's density with its source at the tail level, so vcm minus one pair Vgs is the
@@ -116,15 +119,16 @@ xvcm2_follower_3 vss vcm2_gate vcm2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 a
 xvcm2_out_bypass vcm2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * nmos cascode bias, mirror Vds from the drop
+* The replica has the slice cascodes' L of 2 um, so that its Vgs tracks theirs.
 xvcasn_feed vcasn iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xvcasn_replica vcasn vcasn vcasn_src vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.5 ad=1.0962 as=1.0962 pd=8.72 ps=8.72
+xvcasn_replica vcasn vcasn vcasn_src vss sky130_fd_pr__nfet_01v8 w=15.12 l=2 ad=4.385 as=4.385 pd=31.4 ps=31.4
 xvcasn_drop vcasn_src vss vss sky130_fd_pr__res_high_po w=0.35 l=178
 
 * pmos cascode bias, mirror Vsd from the drop
 * 220 kOhm is a compromise: a larger drop squeezes the diode-side cascode at fast_hot, a smaller one the
-* mirror devices at slow_cold.
+* mirror devices at slow_cold. The replica has the slice cascodes' L of 2 um.
 xvcasp_drop vdd vcasp_src vss sky130_fd_pr__res_high_po w=0.35 l=220
-xvcasp_replica vcasp vcasp vcasp_src vdd sky130_fd_pr__pfet_01v8_lvt w=7.56 l=0.5 ad=2.1924 as=2.1924 pd=16.28 ps=16.28
+xvcasp_replica vcasp vcasp vcasp_src vdd sky130_fd_pr__pfet_01v8_lvt w=30.24 l=2 ad=8.77 as=8.77 pd=61.64 ps=61.64
 xvcasp_sink vcasp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * dump reference and sink follower bias

@@ -129,3 +129,39 @@ bench started a new ngspice for every trial code and every cut-off it measured. 
 bench now keeps one ngspice session open (``illo.spice.Session``), alters the trim pins and temperature in
 place and runs every analysis there. Merging repeated devices into fingers is not a way out, because
 fingers change the per-finger width and so the kit's model bin.
+
+Short cascodes gave the filter a systematic offset
+---------------------------------------------------
+
+On commit 612c729 the dcgain bench read -299 nA of offset at tt with no mismatch
+(``signoff sim signoff/illo.toml dcgain --corner tt``). A 45-unit slice alone, with its inputs shorted and
+its outputs held at VCM, put 25 nA of the same sign on every output. The slice cascodes were L 0.5, and their
+DIBL let each mirror copy's Vds follow its own drain: the diode-side cascode sits at da (1.19 V), the feed
+copies at the nmos mirror gate (0.61 V) and the outputs at X. The pmos mirror devices ran only 90 mV above
+Vdsat, so 10 to 20 mV of Vds moved the copies 0.4 to 0.8% off the diode.
+
+Fix: the cascodes and their bias replicas are now L 2 at the same density. The slice's output error fell to
+about 0.2% of its half tail, and the dcgain bench reads -80 nA at tt. A wider cascode drop (300 kOhm instead
+of 220) would take it lower, but it puts the pmos diode-side cascode 50 mV into triode at fast_hot, because
+the lvt threshold there is 0.23 V.
+
+Mismatch and the OTA1 margin cannot both be bought with area
+-------------------------------------------------------------
+
+The threshold sensitivities of every slice device in place (benches/cells/slice_sens.sp) and the kit's
+Pelgrom coefficients predict 577 nA of offset sigma and 3.9% of gain error (3 sigma) from the slices of
+commit 612c729. The pmos mirrors give most of it: each pmos device of a 45-unit slice moves the input
+offset by about 49 nA a mV and has a 1.77 mV sigma. For a fixed mirror pole, the error current of a mirror
+device goes as A_vt sqrt(gm), so more area alone slows the pole as fast as it improves the match. Longer
+mirrors (pmos L 3, nmos L 6) would bring the gain error near 2.5% by scaling the same sensitivities with
+the new sigma and gm/Id, but the OTA1 margin in place fell from 44 to 28 degrees (loop bench at tt on
+scratch copies of the cells). Meeting 200 nA needs the pmos error current about 3.3 times lower, so the
+slice needs another topology (fewer pmos pairs a copy, or degenerated mirrors), not other sizes.
+
+The unity-feedback margin does reach 60 degrees with extra capacitance on OTA1's inverting input: 40 fF a
+unit gave 59.4, 63.1 and 64.3 degrees in place at tt, and 48 fF a unit put 5 degrees more lag on each
+integrator. A feedforward capacitor of the same size from the slice's non-inverting input to its db node
+gives OTA2 the matching lead, and the X node and OTA2 together then move by only 0.4 degrees. It also loads
+each op-amp with about 2.2 pF more, which costs the op-amp 2.9 degrees of its own lead, and the margin with
+both capacitors at 48 fF was 54.6 degrees. That route needs the op-amp sized for the heavier load, so it is
+not in the cells.

@@ -1,7 +1,7 @@
 illo_slice transfer, gm and excess phase with ideal bias
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/illo_slice.spice
-.param vsup=1.8 vcmv=0.962 vcp=1.115 vcn=0.82
+.param vsup=1.8 vcmv=0.974 vcp=1.039 vcn=0.768
 .temp 27
 
 vdd vdd 0 {vsup}
@@ -15,12 +15,12 @@ ep1 inp1 vcm diff 0 0.5
 en1 inn1 vcm diff 0 -0.5
 
 * 45-unit and 1-unit slices, outputs held at vcm
-btail45 tail45 0 i=45*0.2222u*(temper+273.15)/300.15
+btail45 tail45 0 i=45*0.2692u*(temper+273.15)/300.15
 vop45 op45 0 {vcmv}
 von145 on145 0 {vcmv}
 von245 on245 0 {vcmv}
 xs45 vdd 0 inp45 inn45 op45 on145 on245 tail45 vcasp vcasn illo_slice units=45
-btail1 tail1 0 i=0.2222u*(temper+273.15)/300.15
+btail1 tail1 0 i=0.2692u*(temper+273.15)/300.15
 vop1 op1 0 {vcmv}
 von11 on11 0 {vcmv}
 von21 on21 0 {vcmv}

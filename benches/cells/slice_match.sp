@@ -1,14 +1,14 @@
 illo_slice mismatch, 30 fixed-seed samples at 45 units
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../../cells/illo_slice.spice
-.param vsup=1.8 vcmv=0.962 vcp=1.115 vcn=0.82
+.param vsup=1.8 vcmv=0.974 vcp=1.039 vcn=0.768
 .temp 27
 
 vdd vdd 0 {vsup}
 vcm vcm 0 {vcmv}
 vcasp vcasp 0 {vcp}
 vcasn vcasn 0 {vcn}
-btail tail 0 i=45*0.2222u*(temper+273.15)/300.15
+btail tail 0 i=45*0.2692u*(temper+273.15)/300.15
 
 * inputs shorted, outputs held at vcm
 voutp outp 0 {vcmv}
@@ -34,8 +34,8 @@ while k < n
   let k = k + 1
 end
 
-* the input offset nulls outp, so it is -i(outp)/gm, with gm from slice_dc (39.7 uS)
-let gm = 39.7e-6
+* the input offset nulls outp, so it is -i(outp)/gm, with gm from slice_dc (43.6 uS)
+let gm = 43.6e-6
 let vos = -ip/gm
 let copies = (ip + in1)/sqrt(2)
 let scale = sqrt(n/(n - 1))
@@ -44,7 +44,7 @@ let sigma_outp_na = 1e9*scale*sqrt(mean(ip*ip) - mean(ip)^2)
 let sigma_outn1_na = 1e9*scale*sqrt(mean(in1*in1) - mean(in1)^2)
 let sigma_outn2_na = 1e9*scale*sqrt(mean(in2*in2) - mean(in2)^2)
 let sigma_copy_na = 1e9*scale*sqrt(mean(copies*copies) - mean(copies)^2)
-let half_tail = 45*0.2222e-6/2
+let half_tail = 45*0.2692e-6/2
 let sigma_outp_pct = 1e-7*sigma_outp_na/half_tail
 let sigma_copy_pct = 1e-7*sigma_copy_na/half_tail
 echo sigma_vos_mv = $&sigma_vos_mv
