@@ -73,28 +73,33 @@ let idd_ua = i(v.xc13.vsupply)*1e6
 echo idd_ua = $&idd_ua
 
 * headroom of the saturated devices
-let m_tail = @m.xc13.xop.xtail1.msky130_fd_pr__nfet_01v8[vds] - @m.xc13.xop.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
+* The tails are stacks, so the upper device of each stack is the one that must stay saturated.
+let m_tail = @m.xc13.xop.xtail1_a.msky130_fd_pr__nfet_01v8[vds] - @m.xc13.xop.xtail1_a.msky130_fd_pr__nfet_01v8[vdsat]
 let m_in = @m.xc13.xop.xin1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xc13.xop.xin1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m_load = @m.xc13.xop.xload1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xc13.xop.xload1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m_in2 = @m.xc13.xop.xin2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xc13.xop.xin2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m_load = abs(@m.xc13.xop.xload1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc13.xop.xload1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let m_out = abs(@m.xc13.xop.xout.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc13.xop.xout.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let m_sink = @m.xc13.xop.xsink_a.msky130_fd_pr__nfet_01v8[vds] - @m.xc13.xop.xsink_a.msky130_fd_pr__nfet_01v8[vdsat]
+let m_fol = abs(@m.xc13.xop.xfol.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc13.xop.xfol.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m_fsrc = abs(@m.xc13.xop.xfsrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc13.xop.xfsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m_rcopy = abs(@m.xc13.xop.xrcopy.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc13.xop.xrcopy.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m_sref = @m.xc13.xop.xsref_a.msky130_fd_pr__nfet_01v8[vds] - @m.xc13.xop.xsref_a.msky130_fd_pr__nfet_01v8[vdsat]
 echo m_tail = $&m_tail
 echo m_in = $&m_in
+echo m_in2 = $&m_in2
 echo m_load = $&m_load
 echo m_out = $&m_out
 echo m_sink = $&m_sink
-let m_nulc = abs(@m.xc13.xop.xnulc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc13.xop.xnulc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m_rcopy = abs(@m.xc13.xop.xrcopy.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc13.xop.xrcopy.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m_sinka = @m.xc13.xop.xsinka.msky130_fd_pr__nfet_01v8[vds] - @m.xc13.xop.xsinka.msky130_fd_pr__nfet_01v8[vdsat]
-echo m_nulc = $&m_nulc
+echo m_fol = $&m_fol
+echo m_fsrc = $&m_fsrc
 echo m_rcopy = $&m_rcopy
-echo m_sinka = $&m_sinka
-let gm2_us = @m.xc13.xop.xout.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
-let rz_kohm = 1e-3/@m.xc13.xop.xnull.msky130_fd_pr__nfet_01v8_lvt[gds]
+echo m_sref = $&m_sref
+let gm_fol_us = @m.xc13.xop.xfol.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
+let gdeg_us = @m.xc13.xop.xdeg1.msky130_fd_pr__nfet_01v8_lvt[gds]*1e6
 let i2_ua = abs(@m.xc13.xop.xout.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 let offset_mv = (v(xc13.inp)-v(vcm))*1e3
-echo gm2_us = $&gm2_us
-echo rz_kohm = $&rz_kohm
+echo gm_fol_us = $&gm_fol_us
+echo gdeg_us = $&gdeg_us
 echo i2_ua = $&i2_ua
 echo offset_mv = $&offset_mv
 
