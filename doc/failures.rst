@@ -129,3 +129,25 @@ bench started a new ngspice for every trial code and every cut-off it measured. 
 bench now keeps one ngspice session open (``illo.spice.Session``), alters the trim pins and temperature in
 place and runs every analysis there. Merging repeated devices into fingers is not a way out, because
 fingers change the per-finger width and so the kit's model bin.
+
+The op-amp's lead did not follow process, code or temperature
+-------------------------------------------------------------
+
+On commit 9cb6c4a the lag bench put the op-amp between +2.8 and +7.5 degrees at 250 kHz, while the X node
+and OTA2 together stayed at -4.6 to -4.8 degrees over five corners and all codes. The lead came from an
+nmos triode in series with a MIM Cc, so it followed the MIM corner, and it cancelled the pole of the pmos
+output device, which it did not track. The OTA2 gates also loaded that pole with 2.2 to 2.9 pF over the
+codes.
+
+Fix (commit bc998a1): the lead now comes from gate-oxide capacitors on the sources of the degenerated pair,
+which put a zero at the triode conductance over their capacitance. A pmos follower drives the OTA2 gates
+and Cc returns from its output, so the load sits inside the Miller loop and the op-amp's phase moves by
+under 0.02 degrees over the codes. Two details mattered. The triodes' replica current was a narrow copy
+that drifted 5% between ss and ff (op-amp block testbenches), and the sinks on the second-stage node sat
+near triode at sf until the follower was made short and wide. A stage-one testbench with the first-stage
+output held at the mirror level was swept over 15 corners to choose the triode inversion level and the
+mirror size, and the lead area was set by the lag bench at tt.
+
+On commit bc998a1 the trim bench (``signoff sim signoff/illo.toml trim --corner CORNER``) lands on the best
+code at tt, slow_cold and fast_hot, and the trimmed cut-off stays within 245 to 258 kHz at -20, 27 and
+85 C. The price is an offset near 3 mV: a smaller mirror lags less, and matches worse.
