@@ -5,6 +5,7 @@ CONFIG := signoff/illo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= tone
+JOBS ?= 4
 CROSSINGS := sf fs ss ff slow_hot fast_hot_low slow_passives_low fast_passives_high fast_cold
 CROSSING_BENCHES := lag trim fullscale dcgain ac
 
@@ -53,16 +54,16 @@ crossings: deps
 	@mkdir -p build/crossings; status=0; for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
 			echo "=== $$bench at $$corner"; \
-			signoff sim benches/crossings.toml $$bench --corner $$corner \
+			signoff sim benches/schematic.toml $$bench --corner $$corner \
 				>> build/crossings/$$corner.log 2>&1 || status=$$?; \
 			grep -E "^$$bench $$corner:" build/crossings/$$corner.log | tail -n 1; \
 		done; \
 	done; exit $$status
 
-# outside CI: offset and DC gain over 300 seeded samples at tt
+# outside CI: offset and DC gain over 300 seeded samples at tt, on the schematic
 montecarlo: deps
 	@mkdir -p build/montecarlo
-	signoff sim $(CONFIG) dcgain --corner tt --samples 300 2>&1 | tee build/montecarlo/dcgain.log
+	signoff sim benches/schematic.toml dcgain --corner tt --samples 300 -j $(JOBS) 2>&1 | tee build/montecarlo/dcgain.log
 
 # Magic exits 0 even when the script fails, so the GDS is removed first and checked after.
 layout:
