@@ -1,6 +1,7 @@
 # ILLO: make main runs the main bench at tt; make test runs every test and the whole sign-off.
 
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/illo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
