@@ -12,6 +12,7 @@ isig 0 src dc 0 ac 1
 
 .control
 set num_threads=1
+option klu
 op
 let vx1 = v(iin)
 if abs(vx1 - 1.0) > 0.3

@@ -12,6 +12,7 @@ isig 0 src dc 0
 
 .control
 set num_threads=1
+option klu
 dc isig -5u 5u 5u
 let vx1 = v(iin)
 let io = i(vadc)

@@ -13,6 +13,7 @@ isig 0 src dc 0 sin(0 1u 250k)
 
 .control
 set num_threads=1
+option klu
 save i(vadc) i(vpin)
 foreach code 0 13
   let rest = $code

@@ -30,6 +30,7 @@ isig 0 src dc 0 ac 1
 
 .control
 set num_threads=1
+option klu
 save v(iin) vpin#branch vx1p#branch vx1n#branch
 foreach code 0 13 31
   let rest = $code

@@ -14,6 +14,7 @@ isig 0 src dc 0 ac 1
 
 .control
 set num_threads=1
+option klu
 foreach code 0 13 31
   let rest = $code
   foreach bit 0 1 2 3 4

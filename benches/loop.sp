@@ -14,6 +14,7 @@ isig 0 src dc 0
 * and the X node load the break alike at high frequency and a voltage drive alone reads 0 dB there.
 .control
 set num_threads=1
+option klu
 op
 let vx1 = v(iin)
 if abs(vx1 - 1.0) > 0.3

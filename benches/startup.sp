@@ -15,6 +15,7 @@ isig 0 src dc 5u
 
 .control
 set num_threads=1
+option klu
 save i(vadc) v(vdd)
 tran 20n 200u 0 20n uic
 wrdata startup.txt i(vadc)

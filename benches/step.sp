@@ -12,6 +12,7 @@ isig 0 src dc 0 pwl(0 0 20u 0 20.01u 4u)
 
 .control
 set num_threads=1
+option klu
 save i(vadc) i(vpin)
 tran 10n 60u 0 10n
 wrdata step.txt i(vadc) i(vpin)

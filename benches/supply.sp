@@ -12,6 +12,7 @@ isig 0 src dc 0
 
 .control
 set num_threads=1
+option klu
 save i(vsupply) v(iin)
 tran 20n 60u 0 20n
 meas tran idd avg i(vsupply) from=20u to=60u

@@ -14,6 +14,7 @@ iripple 0 src dc 0 pulse(-2u 2u 0 250n 250n 1p 500.001n)
 
 .control
 set num_threads=1
+option klu
 save i(vadc) i(vpin)
 tran 5n 72u 30u 5n
 wrdata tone.txt i(vadc) i(vpin)

@@ -118,6 +118,7 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
 
     with spice.Session(deck(), folder, "trim") as session:
+        session.command("option klu")
         part = Part(session)
         code, phases = trim.search(part.tone_phase)
         for k, phase in phases.items():

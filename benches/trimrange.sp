@@ -14,6 +14,7 @@ isig 0 src dc 0 ac 1
 
 .control
 set num_threads=1
+option klu
 save i(vadc) i(vpin)
 let k = 0
 while k < 32
