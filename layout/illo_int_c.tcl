@@ -5,33 +5,32 @@ set slice_in_w 0.42
 set slice_in_l 14
 set slice_pmir_w 0.42
 set slice_pmir_l 2
-set slice_pcas_w 0.84
-set slice_pcas_l 0.5
+set slice_pcas_w 3.36
+set slice_pcas_l 2
 set slice_nmir_w 0.42
 set slice_nmir_l 3
-set slice_ncas_w 0.42
-set slice_ncas_l 0.5
+set slice_ncas_w 1.68
+set slice_ncas_l 2
 
 # op-amp sizes, as W L and fingers
-set amp_bias {8 16 2}
-set amp_sink {16 16 2}
-set amp_sref {2 16 1}
-set amp_sinka {4 16 1}
-set amp_in {20 8 4}
-set amp_deg {0.62 13 1}
-set amp_rdio {0.5 12 1}
-set amp_load {8 8 2}
-set amp_ldeg {6 20 1}
-set amp_out {12 4 3}
-set amp_pref {16 4 4}
-set amp_nula {0.5 4 1}
-set amp_null {0.78 4 1}
-set amp_nulb {0.5 8 1}
-set amp_cc {31.62 31.62}
+set amp_stack {16 16 1}
+set amp_in {20 8 2}
+set amp_deg {5.26 13 1}
+set amp_lead {10.6 10.6 1}
+set amp_load {6 6 1}
+set amp_ldeg {48 20 1}
+set amp_pref {4 4 1}
+set amp_rdio {4 4 1}
+set amp_out {12 4 1}
+set amp_sink {8 2 1}
+set amp_fref {8 16 1}
+set amp_fdio {8 1 1}
+set amp_fsrc {24 1 1}
+set amp_fol {60 0.5 1}
+set amp_cc {44.72 44.72}
 
-# widest finger: input pairs, other devices
-set finger_in_max 10
-set finger_max 5
+# widest finger
+set finger_max 80
 
 set ports {vdd vss x xfb outp outn1 outn2 vcm vcm2 vdump vcasp vcasn tail iop tf t16 t8 t4 t2 t1}
 set global_nets [concat $ports op]
@@ -70,13 +69,16 @@ proc selected_bbox {layers} {
     return [lmap v $b {expr {$v / 200.0}}]
 }
 
-# Width $w split into the fewest equal fingers of at most $wmax on a 10 nm grid
-proc split_width {w wmax} {
+# Width $w split into the fewest equal fingers, at least $least where each stays 0.42 um wide, of at
+# most $wmax on a 10 nm grid
+proc split_width {w wmax {least 1}} {
     set c [expr {int(round($w * 100))}]
     set cmax [expr {int(round($wmax * 100))}]
-    for {set n 1} {$n <= $c} {incr n} {
-        if {$c % $n == 0 && $c / $n <= $cmax && $c / $n >= 42} {
-            return [list $n [expr {$c / $n / 100.0}]]
+    foreach start [list $least 1] {
+        for {set n $start} {$n <= $c} {incr n} {
+            if {$c % $n == 0 && $c / $n <= $cmax && $c / $n >= 42} {
+                return [list $n [expr {$c / $n / 100.0}]]
+            }
         }
     }
     error "no finger split for W=$w"
@@ -84,7 +86,8 @@ proc split_width {w wmax} {
 
 # One finger from the kit's generator, kept as a cell of its own.
 # Every finger is a device of its own, so that fingers of matched devices can be interleaved in a row;
-# LVS merges the parallel fingers back into the schematic's device.
+# LVS merges the parallel fingers back into the schematic's device. Each one costs the benches netlist
+# expansion time, so fingers are as wide as a row allows and split only for matching.
 proc device_cell {type w l} {
     global geom top
     set name [string map {. p} "illo_${type}_w${w}_l${l}"]
@@ -111,11 +114,11 @@ proc device_cell {type w l} {
     return $name
 }
 
-# nfet in its own isolated p-well, body tap below the device and deep n-well ring around
-proc iso_cell {type w l} {
+# pfet in an n-well of its own, with the well tap below the device tied to its body net
+proc well_cell {type w l} {
     global geom top
     set device [device_cell $type $w $l]
-    set name "${device}_iso"
+    set name "${device}_well"
     if {![info exists geom($name)]} {
         set g $geom($device)
         load $name -silent
@@ -123,27 +126,22 @@ proc iso_cell {type w l} {
         getcell $device child 0 0 parent 0 0
         set tap [expr {[dict get $g dy0] - 0.7}]
         box values [um -1.3] [um [expr {$tap - 0.085}]] [um 0.6] [um [expr {$tap + 0.085}]]
-        sky130::subconn_draw
+        paint nsc
+        rect li -1.38 [expr {$tap - 0.085}] 0.68 [expr {$tap + 0.085}]
+        rect nsd -1.42 [expr {$tap - 0.205}] 0.72 [expr {$tap + 0.205}]
         rect mcon -1.085 [expr {$tap - 0.085}] -0.915 [expr {$tap + 0.085}]
         rect m1 -1.2 [expr {$tap - 0.13}] -0.8 [expr {$tap + 0.13}]
-        set x0 [expr {[dict get $g x0] - 1.8}]
-        set x1 [expr {[dict get $g x1] + 1.8}]
-        set y0 [expr {$tap - 1.9}]
-        set y1 [expr {[dict get $g y1] + 1.8}]
-        rect dnwell $x0 $y0 $x1 $y1
-        box values [um $x0] [um $y0] [um $x1] [um $y1]
-        sky130::deep_nwell_draw
-        set ring [expr {$y1 + 0.03}]
-        set rx [expr {$x0 + 0.6}]
-        rect mcon [expr {$rx - 0.085}] [expr {$ring - 0.085}] [expr {$rx + 0.085}] [expr {$ring + 0.085}]
-        rect m1 [expr {$rx - 0.2}] [expr {$ring - 0.13}] [expr {$rx + 0.2}] [expr {$ring + 0.13}]
-        # deep n-wells stand 6.3 um apart
-        dict set g x0 [expr {$x0 - 3.2}]
-        dict set g x1 [expr {$x1 + 3.2}]
-        dict set g y0 [expr {$y0 - 0.4}]
-        dict set g y1 [expr {$y1 + 0.5}]
+        set x0 [expr {min([dict get $g x0], -1.42) - 0.4}]
+        set x1 [expr {max([dict get $g x1], 0.72) + 0.4}]
+        set y0 [expr {$tap - 0.6}]
+        set y1 [expr {[dict get $g y1] + 0.2}]
+        rect nwell $x0 $y0 $x1 $y1
+        # wells on different nets stand 1.8 um apart
+        dict set g x0 [expr {$x0 - 0.7}]
+        dict set g x1 [expr {$x1 + 0.7}]
+        dict set g y0 [expr {$y0 - 0.5}]
+        dict set g y1 $y1
         dict set g tap $tap
-        dict set g ring [list $rx $ring]
         set geom($name) $g
         load $top -silent
     }
@@ -194,8 +192,6 @@ proc draw_row {x y kind fingers} {
         lappend straps [list $g $ox [expr {$oy + [dict get $fg gy]}]]
         if {[dict exists $fg tap]} {
             lappend straps [list $b [expr {$ox - 1.0}] [expr {$oy + [dict get $fg tap]}]]
-            lassign [dict get $fg ring] rx ry
-            lappend straps [list vdd [expr {$ox + $rx}] [expr {$oy + $ry}]]
         }
         set top [expr {max($top, $oy + [dict get $fg y1])}]
         set cursor [expr {$cursor + [dict get $fg x1] - [dict get $fg x0] + 0.4}]
@@ -269,7 +265,7 @@ proc spine_nets {rows fixed} {
             if {[lindex $finger 0] eq "at"} continue
             lassign $finger cell d g s b
             lappend nets $d $g $s
-            if {$b ne ""} { lappend nets $b vdd }
+            if {$b ne ""} { lappend nets $b }
         }
         foreach net [lsort -unique $nets] { dict incr count $net }
     }
@@ -372,7 +368,7 @@ proc device_fingers {table names} {
 # Rows of one transconductor slice of $units units, bottom up; $pins maps its ports to nets of the top
 proc slice_rows {units tag pins} {
     global slice_in_w slice_in_l slice_pmir_w slice_pmir_l slice_pcas_w slice_pcas_l
-    global slice_nmir_w slice_nmir_l slice_ncas_w slice_ncas_l finger_in_max finger_max
+    global slice_nmir_w slice_nmir_l slice_ncas_w slice_ncas_l finger_max
     set net [dict create]
     foreach local {da db sp1 sn1 pa_d pa_outp pa_feed pb_d pb_outn1 pb_outn2 pb_feed
                    na nb na_d na_outn1 na_outn2 nb_d nb_outp} {
@@ -383,7 +379,8 @@ proc slice_rows {units tag pins} {
     set vdd [dict get $net vdd]
     proc n {name} {upvar net net; return [dict get $net $name]}
 
-    lassign [split_width [expr {$units * $slice_in_w}] $finger_in_max] nf_in w_in
+    # each pair device keeps two fingers for its common centroid, down to the 1-unit slice
+    lassign [split_width [expr {$units * $slice_in_w}] $finger_max 2] nf_in w_in
     lassign [split_width [expr {$units * $slice_pmir_w}] $finger_max] nf_pm w_pm
     lassign [split_width [expr {$units * $slice_pcas_w}] $finger_max] nf_pc w_pc
     lassign [split_width [expr {$units * $slice_nmir_w}] $finger_max] nf_nm w_nm
@@ -435,16 +432,16 @@ proc slice_rows {units tag pins} {
 
 # Two-stage op-amp at ($x, $y), Cc under its rows
 proc opamp {x y pins} {
-    global amp_bias amp_sink amp_sref amp_sinka amp_in amp_deg amp_rdio amp_load amp_ldeg
-    global amp_out amp_pref amp_nula amp_null amp_nulb amp_cc
+    global amp_stack amp_in amp_deg amp_lead amp_load amp_ldeg amp_pref amp_rdio amp_out
+    global amp_sink amp_fref amp_fdio amp_fsrc amp_fol amp_cc
     set net [dict create]
-    foreach local {s1 s2 d1 dm mid ng p1 p2 q1 q2 z nz pb na} { dict set net $local "amp_$local" }
+    foreach local {s1 s2 d1 dm mid ng p1 p2 q1 q2 bm t1 t2 sm pb oi sd fb} { dict set net $local "amp_$local" }
     set net [dict merge $net $pins]
     proc n {name} {upvar net net; return [dict get $net $name]}
     set vss [n vss]
     set vdd [n vdd]
 
-    # Cc with its top plate on out; the spines of out and z run up from the plates' metal4
+    # Cc with its top plate on out; the spines of out and d1 run up from the plates' metal4
     lassign $amp_cc cw cl
     set cap [string map {. p} "illo_cap_mim_m3_1_w${cw}_l${cl}"]
     load $cap -silent
@@ -459,69 +456,79 @@ proc opamp {x y pins} {
     getcell $cap child 0 0 parent [um $cx] [um $cy]
     set low [expr {$cy + [lindex $m4 3] - 0.5}]
     set fixed [dict create [n out] [list [expr {$cx + [lindex $plate 0] + 2.0}] $low] \
-        [n z] [list [expr {$cx + [lindex $m4 2] - 0.25}] $low]]
+        [n d1] [list [expr {$cx + [lindex $m4 2] - 0.25}] $low]]
     set y [expr {$cy + [lindex $m4 3] + 1.5}]
 
     set table [dict create]
-    proc add {name type size d g s} {
+    proc add {name type size d g s {b ""}} {
         upvar table table
         lassign $size w l nf
         set fw [format %g [expr {round(100.0 * $w / $nf) / 100.0}]]
-        dict set table $name [list $type $fw $l $d $g $s $nf]
+        dict set table $name [list $type $fw $l $d $g $s $nf $b]
     }
-    add bias nfet_01v8 $amp_bias [n ibias] [n ibias] $vss
-    add tail1 nfet_01v8 $amp_bias [n s1] [n ibias] $vss
-    add tail2 nfet_01v8 $amp_bias [n s2] [n ibias] $vss
-    add sref nfet_01v8 $amp_sref [n pb] [n ibias] $vss
-    add sinka nfet_01v8 $amp_sinka [n na] [n ibias] $vss
-    foreach name {sink_a sink_b sink_c} { add $name nfet_01v8 $amp_sink [n out] [n ibias] $vss }
-    add in1 nfet_01v8_lvt $amp_in [n d1] [n inp] [n s1]
-    add in2 nfet_01v8_lvt $amp_in [n dm] [n inn] [n s2]
+    set nmos nfet_01v8
+    set nlvt nfet_01v8_lvt
+    set plvt pfet_01v8_lvt
+    add bias_a $nmos $amp_stack [n ibias] [n ibias] [n bm]
+    add bias_b $nmos $amp_stack [n bm] [n ibias] $vss
+    add tail1_a $nmos $amp_stack [n s1] [n ibias] [n t1]
+    add tail1_b $nmos $amp_stack [n t1] [n ibias] $vss
+    add tail2_a $nmos $amp_stack [n s2] [n ibias] [n t2]
+    add tail2_b $nmos $amp_stack [n t2] [n ibias] $vss
+    add sref_a $nmos $amp_stack [n pb] [n ibias] [n sm]
+    add sref_b $nmos $amp_stack [n sm] [n ibias] $vss
+    add sdio $nmos $amp_sink [n sd] [n sd] $vss
+    foreach name {sink_a sink_b sink_c} { add $name $nmos $amp_sink [n oi] [n sd] $vss }
+    add fref $nmos $amp_fref [n fb] [n ibias] $vss
+    add in1 $nlvt $amp_in [n d1] [n inp] [n s1]
+    add in2 $nlvt $amp_in [n dm] [n inn] [n s2]
     lassign $amp_in w l nf
-    add in_dummy nfet_01v8_lvt [list [expr {double($w) / $nf}] $l 1] $vss $vss $vss
-    add deg1 nfet_01v8_lvt $amp_deg [n s1] [n ng] [n mid]
-    add deg2 nfet_01v8_lvt $amp_deg [n mid] [n ng] [n s2]
-    add rdio nfet_01v8_lvt $amp_rdio [n ng] [n ng] [n mid]
-    add load1 pfet_01v8_lvt $amp_load [n d1] [n dm] [n p1]
-    add load2 pfet_01v8_lvt $amp_load [n dm] [n dm] [n p2]
-    add ldeg1a pfet_01v8_lvt $amp_ldeg [n p1] $vss [n q1]
-    add ldeg1b pfet_01v8_lvt $amp_ldeg [n q1] $vss $vdd
-    add ldeg2a pfet_01v8_lvt $amp_ldeg [n p2] $vss [n q2]
-    add ldeg2b pfet_01v8_lvt $amp_ldeg [n q2] $vss $vdd
-    add out pfet_01v8_lvt $amp_out [n out] [n d1] $vdd
-    add pref pfet_01v8_lvt $amp_pref [n pb] [n pb] $vdd
-    add nulc pfet_01v8_lvt $amp_pref [n nz] [n pb] $vdd
-    add rcopy pfet_01v8_lvt $amp_pref [n ng] [n pb] $vdd
-    add nula pfet_01v8_lvt $amp_nula [n na] [n na] $vdd
+    add in_dummy $nlvt [list [expr {double($w) / $nf}] $l 1] $vss $vss $vss
+    add deg1 $nlvt $amp_deg [n s1] [n ng] [n mid]
+    add deg2 $nlvt $amp_deg [n mid] [n ng] [n s2]
+    add lead1 $nlvt $amp_lead [n s1] [n ng] [n s1]
+    add lead2 $nlvt $amp_lead [n s2] [n ng] [n s2]
+    add rdio $nlvt $amp_rdio [n ng] [n ng] [n mid]
+    add load1 $plvt $amp_load [n d1] [n dm] [n p1] [n p1]
+    add load2 $plvt $amp_load [n dm] [n dm] [n p2] [n p2]
+    add fol $plvt $amp_fol $vss [n oi] [n out] [n out]
+    add ldeg1a $plvt $amp_ldeg [n p1] $vss [n q1]
+    add ldeg1b $plvt $amp_ldeg [n q1] $vss $vdd
+    add ldeg2a $plvt $amp_ldeg [n p2] $vss [n q2]
+    add ldeg2b $plvt $amp_ldeg [n q2] $vss $vdd
+    add out $plvt $amp_out [n oi] [n d1] $vdd
+    add fdio $plvt $amp_fdio [n fb] [n fb] $vdd
+    add sfeed $plvt $amp_fdio [n sd] [n fb] $vdd
+    add fsrc $plvt $amp_fsrc [n out] [n fb] $vdd
+    foreach name {pref_a pref_b pref_c pref_d} { add $name $plvt $amp_pref [n pb] [n pb] $vdd }
+    add rcopy $plvt $amp_pref [n ng] [n pb] $vdd
 
-    # The rows that touch d1 (input pair, nulling device, load and output device) are stacked, so d1
-    # stays short: every 50 fF on it lags the integrator by about a quarter degree.
+    # Tail stacks cross over between their two rows, so both tails see the same gradient.
+    # The rows that touch d1 (input pair, load, output device) are stacked, so d1 stays short:
+    # every 50 fF on it lags the integrator by about a quarter degree.
     set plan {
-        n {{tail1 tail2 bias} {sref sinka}}
-        n {{sink_a sink_b sink_c}}
-        n {{deg1 rdio deg2}}
+        n {{tail1_a tail2_a} {bias_a sref_a}}
+        n {{tail2_b tail1_b} {bias_b sref_b}}
+        n {{sink_a sdio sink_b sink_c} {fref}}
+        n {{deg1 rdio deg2} {lead1 lead2}}
         n {{in_dummy} {in1 in2} {in_dummy}}
-        iso {}
-        p {{load1 load2} {out}}
-        p {{ldeg1a ldeg2a ldeg1b ldeg2b} {pref nulc rcopy} {nula}}
+        n {{load1 load2} {fol}}
+        p {{out} {fdio sfeed fsrc} {pref_a pref_b rcopy pref_c pref_d}}
+        p {{ldeg1a ldeg2a ldeg1b ldeg2b}}
     }
     set rows {}
     foreach {kind groups} $plan {
         set fingers {}
-        if {$kind eq "iso"} {
-            # nulling device and its replica, each in an isolated p-well with the body on its source
-            foreach {size d g s b} [list $amp_null [n z] [n nz] [n d1] [n d1] $amp_nulb [n nz] [n nz] [n na] [n na]] {
-                lassign $size w l
-                lappend fingers [list [iso_cell nfet_01v8_lvt $w $l] $d $g $s $b]
-            }
-            lappend rows [list n $fingers]
-            continue
-        }
         foreach group $groups {
             set nf [lindex [dict get $table [lindex $group 0]] 6]
             foreach name [interleave $group $nf] {
-                lassign [dict get $table $name] type w l d g s
-                lappend fingers [list [device_cell $type $w $l] $d $g $s {}]
+                lassign [dict get $table $name] type w l d g s nf b
+                if {$b eq ""} {
+                    lappend fingers [list [device_cell $type $w $l] $d $g $s {}]
+                } else {
+                    # body on the source, in a well of its own
+                    lappend fingers [list [well_cell $type $w $l] $d $g $s $b]
+                }
             }
         }
         lappend rows [list $kind $fingers]
