@@ -18,7 +18,7 @@ set amp_in {20 8 2}
 set amp_deg {5.26 13 1}
 set amp_lead {10.6 10.6 1}
 set amp_load {6 6 1}
-set amp_ldeg {48 20 1}
+set amp_ldeg {48 20 2}
 set amp_pref {4 4 1}
 set amp_rdio {4 4 1}
 set amp_out {12 4 1}
@@ -26,11 +26,11 @@ set amp_sink {8 2 1}
 set amp_fref {8 16 1}
 set amp_fdio {8 1 1}
 set amp_fsrc {24 1 1}
-set amp_fol {60 0.5 1}
+set amp_fol {60 0.5 3}
 set amp_cc {44.72 44.72}
 
 # widest finger
-set finger_max 80
+set finger_max 28
 
 set ports {vdd vss x xfb outp outn1 outn2 vcm vcm2 vdump vcasp vcasn tail iop tf t16 t8 t4 t2 t1}
 set global_nets [concat $ports op]
@@ -114,7 +114,7 @@ proc device_cell {type w l} {
     return $name
 }
 
-# pfet in an n-well of its own, with the well tap below the device tied to its body net
+# pfet in an n-well of its own, with well taps below and above the device tied to its body net
 proc well_cell {type w l} {
     global geom top
     set device [device_cell $type $w $l]
@@ -124,24 +124,26 @@ proc well_cell {type w l} {
         load $name -silent
         box values 0 0 0 0
         getcell $device child 0 0 parent 0 0
-        set tap [expr {[dict get $g dy0] - 0.7}]
-        box values [um -1.3] [um [expr {$tap - 0.085}]] [um 0.6] [um [expr {$tap + 0.085}]]
-        paint nsc
-        rect li -1.38 [expr {$tap - 0.085}] 0.68 [expr {$tap + 0.085}]
-        rect nsd -1.42 [expr {$tap - 0.205}] 0.72 [expr {$tap + 0.205}]
-        rect mcon -1.085 [expr {$tap - 0.085}] -0.915 [expr {$tap + 0.085}]
-        rect m1 -1.2 [expr {$tap - 0.13}] -0.8 [expr {$tap + 0.13}]
+        set taps [list [expr {[dict get $g dy0] - 0.7}] [expr {[dict get $g y1] + 0.5}]]
+        foreach tap $taps {
+            box values [um -1.3] [um [expr {$tap - 0.085}]] [um 0.6] [um [expr {$tap + 0.085}]]
+            paint nsc
+            rect li -1.38 [expr {$tap - 0.085}] 0.68 [expr {$tap + 0.085}]
+            rect nsd -1.42 [expr {$tap - 0.205}] 0.72 [expr {$tap + 0.205}]
+            rect mcon -1.085 [expr {$tap - 0.085}] -0.915 [expr {$tap + 0.085}]
+            rect m1 -1.2 [expr {$tap - 0.13}] -0.8 [expr {$tap + 0.13}]
+        }
         set x0 [expr {min([dict get $g x0], -1.42) - 0.4}]
         set x1 [expr {max([dict get $g x1], 0.72) + 0.4}]
-        set y0 [expr {$tap - 0.6}]
-        set y1 [expr {[dict get $g y1] + 0.2}]
+        set y0 [expr {[lindex $taps 0] - 0.6}]
+        set y1 [expr {[lindex $taps 1] + 0.6}]
         rect nwell $x0 $y0 $x1 $y1
         # wells on different nets stand 1.8 um apart
         dict set g x0 [expr {$x0 - 0.7}]
         dict set g x1 [expr {$x1 + 0.7}]
         dict set g y0 [expr {$y0 - 0.5}]
         dict set g y1 $y1
-        dict set g tap $tap
+        dict set g taps $taps
         set geom($name) $g
         load $top -silent
     }
@@ -190,30 +192,38 @@ proc draw_row {x y kind fingers} {
         lappend straps [list $d [expr {$ox - $sd}] $mid]
         lappend straps [list $s [expr {$ox + $sd}] $mid]
         lappend straps [list $g $ox [expr {$oy + [dict get $fg gy]}]]
-        if {[dict exists $fg tap]} {
-            lappend straps [list $b [expr {$ox - 1.0}] [expr {$oy + [dict get $fg tap]}]]
+        if {[dict exists $fg taps]} {
+            foreach tap [dict get $fg taps] {
+                lappend straps [list $b [expr {$ox - 1.0}] [expr {$oy + $tap}]]
+            }
         }
         set top [expr {max($top, $oy + [dict get $fg y1])}]
         set cursor [expr {$cursor + [dict get $fg x1] - [dict get $fg x0] + 0.4}]
     }
     set right [expr {$cursor - 0.4}]
 
-    # tap strip under the row, tied at its left end
-    set tap [expr {$y + $tap_drop}]
-    box values [um [expr {$x - 1.4}]] [um [expr {$tap - 0.085}]] [um $right] [um [expr {$tap + 0.085}]]
-    if {$kind eq "n"} {
-        sky130::subconn_draw
-        set tapnet vss
-    } else {
-        paint nsc
-        rect li [expr {$x - 1.48}] [expr {$tap - 0.085}] [expr {$right + 0.08}] [expr {$tap + 0.085}]
-        rect nsd [expr {$x - 1.52}] [expr {$tap - 0.205}] [expr {$right + 0.12}] [expr {$tap + 0.205}]
-        rect nwell [expr {$x - 1.9}] [expr {$tap - 0.6}] [expr {$right + 0.4}] $top
-        set tapnet vdd
+    # Tap strips under and over the row, tied at their left ends. Both are needed because no
+    # diffusion may lie 15 um from a tap, and the fingers run up to 28 um.
+    set taps [list [expr {$y + $tap_drop}] [expr {$top + 0.6}]]
+    foreach tap $taps {
+        box values [um [expr {$x - 1.4}]] [um [expr {$tap - 0.085}]] [um $right] [um [expr {$tap + 0.085}]]
+        if {$kind eq "n"} {
+            sky130::subconn_draw
+            set tapnet vss
+        } else {
+            paint nsc
+            rect li [expr {$x - 1.48}] [expr {$tap - 0.085}] [expr {$right + 0.08}] [expr {$tap + 0.085}]
+            rect nsd [expr {$x - 1.52}] [expr {$tap - 0.205}] [expr {$right + 0.12}] [expr {$tap + 0.205}]
+            set tapnet vdd
+        }
+        rect mcon [expr {$x - 1.085}] [expr {$tap - 0.085}] [expr {$x - 0.915}] [expr {$tap + 0.085}]
+        rect m1 [expr {$x - 1.2}] [expr {$tap - 0.13}] [expr {$x - 0.8}] [expr {$tap + 0.13}]
+        lappend straps [list $tapnet [expr {$x - 1.0}] $tap]
     }
-    rect mcon [expr {$x - 1.085}] [expr {$tap - 0.085}] [expr {$x - 0.915}] [expr {$tap + 0.085}]
-    rect m1 [expr {$x - 1.2}] [expr {$tap - 0.13}] [expr {$x - 0.8}] [expr {$tap + 0.13}]
-    lappend straps [list $tapnet [expr {$x - 1.0}] $tap]
+    if {$kind eq "p"} {
+        rect nwell [expr {$x - 1.9}] [expr {[lindex $taps 0] - 0.6}] [expr {$right + 0.4}] [expr {[lindex $taps 1] + 0.6}]
+    }
+    set top [expr {[lindex $taps 1] + 0.6}]
 
     # Channel: one metal3 track a net, with a free track on each side of x, op and the outputs.
     # The same net of slices side by side (u16_da, u8_da) shares one track height.
@@ -248,7 +258,8 @@ proc draw_row {x y kind fingers} {
         }
         set xl [tcl::mathfunc::min {*}$xs]
         set xr [tcl::mathfunc::max {*}$xs]
-        rect m3 [expr {$xl - 0.19}] [expr {$track - 0.15}] [expr {$xr + 0.19}] [expr {$track + 0.15}]
+        # as tall as the via pads, so two close vias leave no notch
+        rect m3 [expr {$xl - 0.19}] [expr {$track - 0.165}] [expr {$xr + 0.19}] [expr {$track + 0.165}]
         dict lappend tracks $net [list $track $xl $xr]
     }
     return [list $right [expr {$end - $track_pitch + 0.8}]]
