@@ -18,7 +18,7 @@ set amp_in {20 8 2}
 set amp_deg {5.26 13 1}
 set amp_lead {10.6 10.6 1}
 set amp_load {6 6 1}
-set amp_ldeg {48 20 2}
+set amp_ldeg {48 20 1}
 set amp_pref {4 4 1}
 set amp_rdio {4 4 1}
 set amp_out {12 4 1}
@@ -30,7 +30,7 @@ set amp_fol {60 0.5 3}
 set amp_cc {44.72 44.72}
 
 # widest finger
-set finger_max 28
+set finger_max 80
 
 set ports {vdd vss x xfb outp outn1 outn2 vcm vcm2 vdump vcasp vcasn tail iop tf t16 t8 t4 t2 t1}
 set global_nets [concat $ports op]
@@ -176,10 +176,27 @@ proc draw_row {x y kind fingers} {
     }
     set cursor $x
     set top $base
-    foreach finger $fingers {
-        if {[lindex $finger 0] eq "at"} {
+    set columns {}
+    set last -1e9
+    set placed 0
+    foreach finger [concat $fingers end] {
+        if {[lindex $finger 0] in {at end}} {
+            if {$placed} {
+                lappend columns [expr {$cursor + 0.6}]
+                set cursor [expr {$cursor + 1.37}]
+                set placed 0
+            }
+            if {$finger eq "end"} break
             set cursor [lindex $finger 1]
             continue
+        }
+        set placed 1
+        # a tap column at least every 20 um and at the end of a run, since the fingers are too
+        # tall for the strips alone
+        if {$cursor - $last > 20} {
+            lappend columns [expr {$cursor + 0.685}]
+            set cursor [expr {$cursor + 1.77}]
+            set last $cursor
         }
         lassign $finger cell d g s b
         set fg $geom($cell)
@@ -202,8 +219,7 @@ proc draw_row {x y kind fingers} {
     }
     set right [expr {$cursor - 0.4}]
 
-    # Tap strips under and over the row, tied at their left ends. Both are needed because no
-    # diffusion may lie 15 um from a tap, and the fingers run up to 28 um.
+    # tap strips under and over the row, tied at their left ends
     set taps [list [expr {$y + $tap_drop}] [expr {$top + 0.6}]]
     foreach tap $taps {
         box values [um [expr {$x - 1.4}]] [um [expr {$tap - 0.085}]] [um $right] [um [expr {$tap + 0.085}]]
@@ -219,6 +235,20 @@ proc draw_row {x y kind fingers} {
         rect mcon [expr {$x - 1.085}] [expr {$tap - 0.085}] [expr {$x - 0.915}] [expr {$tap + 0.085}]
         rect m1 [expr {$x - 1.2}] [expr {$tap - 0.13}] [expr {$x - 0.8}] [expr {$tap + 0.13}]
         lappend straps [list $tapnet [expr {$x - 1.0}] $tap]
+    }
+    foreach column $columns {
+        set x0 [expr {$column - 0.085}]
+        set x1 [expr {$column + 0.085}]
+        set y0 [expr {[lindex $taps 0] - 0.085}]
+        set y1 [expr {[lindex $taps 1] + 0.085}]
+        box values [um $x0] [um $y0] [um $x1] [um $y1]
+        if {$kind eq "n"} {
+            sky130::subconn_draw
+        } else {
+            paint nsc
+            rect li [expr {$x0 - 0.08}] $y0 [expr {$x1 + 0.08}] $y1
+            rect nsd [expr {$x0 - 0.12}] [expr {$y0 - 0.12}] [expr {$x1 + 0.12}] [expr {$y1 + 0.12}]
+        }
     }
     if {$kind eq "p"} {
         rect nwell [expr {$x - 1.9}] [expr {[lindex $taps 0] - 0.6}] [expr {$right + 0.4}] [expr {[lindex $taps 1] + 0.6}]
@@ -358,11 +388,16 @@ proc draw_block {x y rows fixed side {local {}}} {
 proc row_width {fingers} {
     global geom
     set width -0.4
+    set last -1e9
     foreach finger $fingers {
+        if {$width + 0.4 - $last > 20} {
+            set width [expr {$width + 1.77}]
+            set last [expr {$width + 0.4}]
+        }
         set fg $geom([lindex $finger 0])
         set width [expr {$width + [dict get $fg x1] - [dict get $fg x0] + 0.4}]
     }
-    return $width
+    return [expr {$width + 1.37}]
 }
 
 # Devices of a block: name type w l d g s nf (body taken from the row)
