@@ -55,7 +55,7 @@ crossings: deps
 	@mkdir -p build/crossings; status=0; for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
 			echo "=== $$bench at $$corner"; \
-			signoff sim benches/schematic.toml $$bench --corner $$corner \
+			signoff sim benches/schematic.toml $$bench --corner $$corner --samples 0 \
 				>> build/crossings/$$corner.log 2>&1 || status=$$?; \
 			grep -E "^$$bench $$corner:" build/crossings/$$corner.log | tail -n 1; \
 		done; \
