@@ -187,3 +187,56 @@ mirror size, and the lead area was set by the lag bench at tt.
 On commit bc998a1 the trim bench (``signoff sim signoff/illo.toml trim --corner CORNER``) lands on the best
 code at tt, slow_cold and fast_hot, and the trimmed cut-off stays within 245 to 258 kHz at -20, 27 and
 85 C. The price is an offset near 3 mV: a smaller mirror lags less, and matches worse.
+
+Attempts on the rows that stay open
+-----------------------------------
+
+Each row below was tried three times. The figures are from the runs named, on the schematic unless the
+extracted layout is named. Where the row stays missed, its best figure and the reason stand in
+signoff/pending.
+
+offset and dc_gain_mismatch
+  Attempt 1, slice cascodes at L 2 with matching bias replicas (slice block testbenches and
+  ``signoff sim signoff/illo.toml dcgain --corner tt``): the systematic offset fell from -299 to -57 nA,
+  the mismatch was unchanged, because the pmos mirrors carry it. Attempt 2, longer mirrors (pmos L 3,
+  nmos L 6, scratch copies): scaled from the sensitivities, 2.5% of gain error and 390 nA of offset, but
+  the OTA1 margin fell to 28.5 degrees (loop bench at tt), so it was dropped. Attempt 3, the cells of
+  commit 29edbb1 with 1.2 times the tail current: 664 nA and 3.13% over 30 samples
+  (``signoff sim signoff/illo.toml dcgain --corner tt --samples 30``). The op-amp's own offset was tried
+  with three load mirrors in ``benches/cells/opamp_match.sp``: W 4 L 4 gave 4.5 mV, W 6 L 6 2.9 mV and
+  W 8 L 8 2.3 mV, while the spread of the stage's phase over the corners grew from 0.39 to 0.75 degrees.
+  The cells keep W 6 L 6. The sum and its parts are in doc/offset_budget.rst.
+
+stability_load
+  Attempt 1, cascodes at L 2 alone: 43.9 degrees at tt. Attempt 2, 40 fF a unit of extra capacitance on
+  OTA1's inverting input, on scratch copies: 59.4, 63.1 and 64.3 degrees at tt, slow_cold and fast_hot,
+  but 5 degrees more lag in each integrator, and with a matching gate-oxide lead in OTA2 the extra 2.2 pF
+  on each op-amp output left 54.6 degrees. Attempt 3, the cells of commit 29edbb1: 44.2, 44.7 and 42.4
+  degrees.
+
+full_scale
+  Attempt 1, cascodes at L 2 alone: 2.81% at tt, 15.5% at slow_cold, 4.04% at fast_hot. Attempt 2, 1.25
+  times the slice density: 2.45%, 1.67% and 2.92%, but 513 uA of supply at tt. Attempt 3, 1.2 times
+  (commit 29edbb1): 3.11%, 8.63% and 3.47%, at 468 uA. Tails of 1.8 times the peak state at the lowest
+  code do not fit in 500 uA at one slice density. At slow_cold the output also carries a 500 kHz
+  harmonic that was not traced.
+
+int_c_excess_phase (extracted layout, ``signoff run signoff/illo_int_c.toml``)
+  Attempt 1, the first drawing with the first-cut op-amp (commit 78e64bb): +0.46 to -1.02 degrees at tt,
+  +2.25 to +0.79 at slow_cold and -0.27 to -1.81 at fast_hot over codes 0, 13 and 31. The op-amp did not
+  track process. Attempt 2, the op-amp with the gate-oxide lead and the follower, drawn with fingers of
+  at most 28 um (commit 8b76ceb): worst -0.72 at tt, -0.58 at slow_cold and -0.85 at fast_hot. Attempt 3,
+  fingers up to 80 um, which cut the extracted devices from 387 to 319 (commit dce3f5f): -0.24 to -0.91
+  at tt, -0.09 to -0.77 at slow_cold and -0.35 to -1.05 at fast_hot. The lead was set on the schematic,
+  and the drawn wiring (15.4 pF in all) adds 0.3 to 0.9 degrees of lag. The next step is to set the
+  op-amp's lead area on the extracted integrator, which the int_c testbench measures in about 25 s.
+
+The extracted netlist slowed every bench
+----------------------------------------
+
+With integrators 1 and 3 extracted from the first drawing, the whole sign-off run took 236 CPU minutes
+and 52 minutes of wall time (``signoff run signoff/illo.toml`` on commit 0be656b, while other simulations
+shared the machine), against 17.5 minutes for the whole schematic run of commit 9cb6c4a. Each finger was its own device, so each integrator had 545 devices
+against about 270 in its schematic, and ngspice spends tens of ms a device in netlist expansion at every
+start. The drawing now uses fingers up to 80 um (319 devices), and every bench but noise solves with KLU,
+which ran a 20 us transient of the tone bench in 175 s of analysis against 259 s with the default solver.
