@@ -63,7 +63,7 @@ Findings on the plan
        X2 and X3 were built and then removed, because the trim and the benches take the input at the iin
        pin, where the source's capacitance is outside the filter (doc/failures.rst). On commit 9cb6c4a the
        lag bench at tt puts integrators 1 to 3 within 0.25 degrees of each other at every code.
-     - lag bench at tt; the corner crossings are not run yet
+     - lag bench at tt and at the crossings (doc/crossings.rst)
    * - 8
      - Ripple on X1 reaches a shared VCM and comes out of integrator 3 about 30 dB below the DC gain.
      - risks attenuation, function
@@ -121,3 +121,56 @@ Second set of cases
      - cutoff_trimmed row (trim bench prints fc_khz_162, fc_khz_198 and fc_khz). At tt the part trims
        to 248.5 kHz at 1.62 V and 252.5 kHz at 1.98 V in the whole sign-off run of commit 9cb6c4a, a
        supply term of 0.8% either way.
+
+Findings on the revised plan
+----------------------------
+
+The plan was revised after the first cut and its review found five more cases. The figures named here come
+from the whole sign-off run in the README's results table, the crossings in doc/crossings.rst and the
+runs named in doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - 10 uA at 250 kHz gives 7.9 uA in x1, and an OTA2 delivers at most its tail, so a die trimmed to a
+       low code clips when cold.
+     - blocks full_scale
+     - Every tail is 1.2 times the first cut's at the same slice density. 1.8 times the state does not
+       fit in the 500 uA supply at one density (three attempts in doc/failures.rst).
+     - fullscale bench at codes 0 and 13 at every corner (slow_cold is -20 C) and at the fast_cold
+       crossing. Still open and listed in signoff/pending.
+   * - 13
+     - Keeping every slice on so that the op-amp load stays constant costs too much supply.
+     - blocks supply_current
+     - The slices still switch their tails. A pmos follower inside the op-amp's Miller loop drives the
+       OTA2 gates, so the load change (2.2 to 2.9 pF) no longer moves the op-amp's phase: 4.70, 4.70 and
+       4.69 degrees at codes 0, 13 and 31 in the lag bench at tt on commit bc998a1.
+     - supply bench (supply_current) and lag bench over codes 0, 13 and 31
+   * - 14
+     - A MIM Cc against gate-oxide loads moves the op-amp's phase with the cap corner.
+     - risks cutoff_trimmed, trim_search
+     - The op-amp's lead now comes from gate-oxide capacitors on the pair sources, and the MIM Cc no
+       longer sets a zero.
+     - lag bench at the passives crossings (doc/crossings.rst) and int_c_excess_phase on the extracted
+       integrator, which stays open
+   * - 15
+     - Shrinking C_X breaks OTA1's margin, and the mirror area that the offset budget wants slows the
+       mirror poles.
+     - blocks stability_load or offset
+     - Sized in the plan's order. Longer mirrors that met the gain budget left 28 degrees of margin, and
+       extra C_X that gave 60 degrees needed a lead that overloaded the op-amp (doc/failures.rst).
+     - loop bench (stability_load) and dcgain with 30 samples (offset, dc_gain_mismatch); both open
+   * - 16
+     - Degeneration by weak-inversion devices cannot carry 0.2 V, and a triode Gm drifts with mobility.
+     - risks cutoff_trimmed, full_scale
+     - The op-amp's triodes take their gate from a replica diode on their midpoint fed by a PTAT copy, and
+       the gate-oxide lead follows the triode, so the trimmed cut-off drifts by at most 1% over
+       temperature in the trim bench on commit bc998a1.
+     - trim bench at -20, 27 and 85 C (cutoff_trimmed, cutoff_drift)
