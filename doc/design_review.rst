@@ -174,3 +174,64 @@ runs named in doc/failures.rst.
        the gate-oxide lead follows the triode, so the trimmed cut-off drifts by at most 1% over
        temperature in the trim bench on commit bc998a1.
      - trim bench at -20, 27 and 85 C (cutoff_trimmed, cutoff_drift)
+
+Review of the changed plan
+--------------------------
+
+The circuit changed after the revised plan: the trim DACs moved to the top level, integrators 1 and 3 run
+extracted, the slice cascodes went to L 2 with 1.2 times the tail current, and the op-amp got a gate-oxide
+source lead and a follower output inside its Miller loop. The changed plan was reviewed against the
+specification alone. The reviewer worked the cases below by hand and with short single-threaded ngspice
+decks of its own, which are not kept in the project. None of the four is fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - The op-amp's offset alone breaks the offset row. gm1 Vos refers 1:1 from each node, so 2.9 mV
+       over gm1 of 40, 80 and 40 uS gives 284 nA. The reviewer's 40-seed run of the op-amp alone read
+       3.9 mV, and its gate sensitivities (pair 1.00, load mirror 1.77, triodes 0.39, tails 0.91) put
+       the W 6 L 6 load at 4.5 mV of it, amplified by the low Gm.
+     - blocks offset
+     - Not made. Degenerate the load by about 1/Gm, or raise Gm and Cc together, and grow the load area
+       to an op-amp budget of 0.7 mV.
+     - offset row (30 samples) and ``benches/cells/opamp_match.sp``; open in signoff/pending
+   * - 18
+     - The op-amp's degeneration triodes sit at Vgs - Vt of +6 mV (tt) and -7 mV (slow_cold), in weak
+       inversion, so they saturate at the 90 mV that each sees at full scale. The first stage's Gm, and
+       B with it, falls 16% at 180 mV of v_X at tt, 22% at slow_cold and 12% at fast_hot.
+     - blocks full_scale
+     - Not made. A poly degeneration (res_high_po, about 284 kOhm, B = 1/(R Cc)) or triodes in strong
+       inversion from a replica loop, then the lead set again.
+     - full_scale row (fullscale bench); open in signoff/pending
+   * - 19
+     - The op-amp's own Miller loop, with the follower inside it, has 8.4 to 12.4 degrees of margin alone
+       with 2.3 to 3.25 pF of load, and 9.8 to 20.6 degrees in place in integrator 1 (double injection
+       at the follower end of Cc, crossover 11 to 31 MHz). The node oi is light, so the loop crosses
+       far above the follower's pole. No project bench measures this loop.
+     - risks stability
+     - Not made. Return Cc to oi or through a cascode current buffer, and hold the load constant over
+       the codes with gate-only replicas of the switched slices. A stability row for this loop comes
+       with that change.
+     - none in the project yet; listed as illo_opamp_loop in signoff/pending
+   * - 20
+     - Extraction adds 0.2 to 0.6 degrees of lag to integrators 1 and 3 only, while the lead was set on
+       the schematic. With the plan's sensitivities the worst spread costs 3.9% of trimmed cut-off
+       against the 1% lag budget, about 1.8 trim steps at code 13.
+     - risks cutoff_trimmed, trim_search; blocks int_c_excess_phase
+     - Not made. Give integrator 2 the extracted wiring of int_c and set the lead area on the extracted
+       filter.
+     - trim bench on the extracted filter (cutoff_trimmed, trim_search) and int_c_excess_phase; the
+       latter open in signoff/pending
+
+The reviewer also worked through and found sound: the op-amp's headroom at slow_cold (every device but
+the triodes at least 0.2 V above Vdsat), its slew (about 0.74 V/us at -20 C against 0.44 V/us needed),
+the supply current (about 460 uA), and the trim range and step. It did not check start-up at the worst
+corner, the OTA1 loop with the extracted wiring, DC gain mismatch, the lead over the cap corners, or
+the CPU time of the longest run.
