@@ -219,7 +219,20 @@ full_scale
   times the slice density: 2.45%, 1.67% and 2.92%, but 513 uA of supply at tt. Attempt 3, 1.2 times
   (commit 29edbb1): 3.11%, 8.63% and 3.47%, at 468 uA. Tails of 1.8 times the peak state at the lowest
   code do not fit in 500 uA at one slice density. At slow_cold the output also carries a 500 kHz
-  harmonic that was not traced.
+  harmonic that was not traced. These attempts ran with the first-cut op-amp. With the gate-oxide op-amp
+  the whole sign-off run of commit b7d3d13 reads 23.3% at tt, 26.2% at slow_cold and 19.6% at fast_hot,
+  because the op-amp's degeneration triodes run in weak inversion and saturate at full scale (design
+  review finding 18).
+
+cutoff_trimmed and trim_search
+  Attempt 1, the first cut (whole sign-off run of commit 9cb6c4a): 190 to 292 kHz and up to 6 codes from
+  the best code, because the op-amp's lead did not track process. Attempt 2, the op-amp with the
+  gate-oxide source lead and the follower, on the schematic (``signoff sim signoff/illo.toml trim`` at
+  tt, slow_cold and fast_hot on commit bc998a1): 245 to 258 kHz and 0 codes, so both rows were met on the
+  schematic. Attempt 3, the same op-amp with integrators 1 and 3 extracted (whole sign-off run of commit
+  b7d3d13): 266.6 to 274.8 kHz and 3 codes at every corner. The drawn wiring lags integrators 1 and 3 by
+  about 0.5 degrees more than the schematic integrator 2. The lead must be set on the extracted filter,
+  with integrator 2 given the same wiring (design review finding 20).
 
 int_c_excess_phase (extracted layout, ``signoff run signoff/illo_int_c.toml``)
   Attempt 1, the first drawing with the first-cut op-amp (commit 78e64bb): +0.46 to -1.02 degrees at tt,
