@@ -45,49 +45,47 @@ extracted from it (capacitance only), while integrator 2 stays schematic.
 
 ## Results
 
-All figures come from the schematic (transistors with junction areas and estimated wire loads) at the
-typical corner, code 13 unless a row trims. Each names the run that made it.
-
-The rows below come from the whole sign-off run of commit 9cb6c4a (`signoff run signoff/illo.toml`,
-17.5 minutes on 8 cores), on the schematic at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C) and
-fast_hot (ff, 1.98 V, 85 C). Code 13 is used wherever a row does not trim. Mismatch rows use 30 seeded
-samples at tt.
+The rows below come from the whole sign-off run of commit b7d3d13 (`make test` in a clean clone), at tt
+(1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and
+cap low). Integrators 1 and 3 are the extracted layout (capacitance only) in every row, and integrator 2,
+the bias and the DACs are schematic with junction areas. signoff prints "on the schematic" for these rows
+because the filter as a whole is not drawn. Code 13 is used wherever a row does not trim, and the mismatch
+rows use 30 seeded samples at tt.
 
 | row | specification | tt | worst corner | status |
 |---|---|---|---|---|
-| dc_gain | 0.485 to 0.515 | 0.5004 | 0.5005 (fast_hot) | met |
-| attenuation at 2 MHz | at least 35 dB | 38.7 dB | 35.95 dB (fast_hot) | met |
-| function_tt, function (ripple suppression) | at least 35 dB | 38.7 dB | 35.9 dB (fast_hot) | met |
-| supply_current | at most 500 uA | 427 uA | | met |
-| thd at 5 uA, 50 kHz | at most 2% | 0.37% | 0.62% (slow_cold) | met |
-| stability_filter (step overshoot) | at most 15% | 7.3% | 8.2% (fast_hot) | met |
-| startup | at most 100 us | 14.4 us | 17.0 us (slow_cold) | met |
-| trim_step | at most 4% | 3.71% | 3.71% (tt) | met |
-| trim_spare_low, trim_spare_high | at least 1 code | 10, 21 | 1 (fast_hot), 12 (slow_cold) | met |
-| cutoff_trimmed | 230 to 270 kHz | 233 to 268 kHz | 190 kHz (slow_cold, 85 C) | open |
-| trim_search | at most 1 code | 0 | 6 (slow_cold) | open |
-| dc_gain_mismatch | at most 3% (3 sigma) | 4.1% | | open |
-| offset | at most 200 nA (sigma) | 729 nA | | open |
-| stability_load | at least 60 degrees | 41.8 | 40.2 (fast_hot) | open |
-| full_scale (own row) | at most 2% | 3.4% | 12.0% (slow_cold) | open |
+| dc_gain | 0.485 to 0.515 | 0.4998 | 0.4998 (fast_hot) | met |
+| attenuation at 2 MHz | at least 35 dB | 48.2 dB | 42.8 dB (fast_hot) | met |
+| function_tt, function (ripple suppression) | at least 35 dB | 48.7 dB | 43.2 dB (fast_hot) | met |
+| supply_current | at most 500 uA | 491 uA | | met |
+| thd at 5 uA, 50 kHz | at most 2% | 0.28% | 0.49% (slow_cold) | met |
+| stability_filter (step overshoot) | at most 15% | 8.9% | 9.1% (fast_hot) | met |
+| startup | at most 100 us | 38.7 us | 51.6 us (slow_cold) | met |
+| trim_step | at most 4% | 3.25% | 3.65% (fast_hot) | met |
+| trim_spare_low, trim_spare_high | at least 1 code | 12, 19 | 6 (fast_hot), 13 (slow_cold) | met |
+| cutoff_drift (stretch) | at most 4% | 0.17% | 0.43% (slow_cold, 85 C) | met |
+| cutoff_trimmed | 230 to 270 kHz | 273.0 to 274.8 kHz | 274.8 kHz (tt, -20 C) | open |
+| trim_search | at most 1 code | 3 | 3 (every corner) | open |
+| dc_gain_mismatch | at most 3% (3 sigma) | 3.22% | | open |
+| offset | at most 200 nA (sigma) | 826 nA | | open |
+| stability_load | at least 60 degrees | 46.7 | 44.8 (fast_hot) | open |
+| full_scale (own row) | at most 2% | 23.3% | 26.2% (slow_cold) | open |
 | model_agreement | at most 3% | | | not built |
-| noise (stretch, an estimate) | at most 15 nA | 26.7 nA | 27.1 nA (fast_hot) | missed, gates nothing |
-| cutoff_drift (stretch) | at most 4% | 7.5% | 8.3% (fast_hot) | missed, gates nothing |
+| noise (stretch, an estimate) | at most 15 nA | 20.9 nA | 21.1 nA (slow_cold) | missed, gates nothing |
 
-At tt the trim lands on code 10, which is also the code whose 27 C cut-off lies nearest 250 kHz, and the
-trimmed cut-off is 248.5 kHz at 1.62 V and 252.5 kHz at 1.98 V.
+The drawn integrator's own row, int_c_excess_phase (`signoff run signoff/illo_int_c.toml` in the same
+run, the extracted integrator alone with its bias, DAC and loads), reads in degrees:
 
-The net excess phase of each integrator at 250 kHz, from its output current against its net input current
-(`make lag` at commit 9cb6c4a, tt), in degrees:
-
-| code | integrator 1 | integrator 2 | integrator 3 |
+| corner | code 0 | code 13 | code 31 |
 |---|---|---|---|
-| 0 | +0.53 | +0.70 | +0.51 |
-| 13 | -0.03 | +0.08 | -0.13 |
-| 31 | -0.83 | -0.75 | -0.99 |
+| tt | -0.24 | -0.84 | -0.91 |
+| slow_cold | -0.09 | -0.68 | -0.77 |
+| fast_hot | -0.35 | -0.98 | -1.05 |
 
-A later run of the lag bench on the same circuits, which also splits integrator 1, gives the same
-figures and, at code 13, -0.86 degrees in the X node, +4.67 in the op-amp and -3.83 in OTA2. The op-amp's nulling zero is set to lead by what the node and OTA2 lag.
+The limit is 0.25 degrees either way, so the row is open. The lead of the op-amp was set on the schematic,
+where the lag bench put every integrator within -0.63 to +0.40 degrees over tt, slow_cold, fast_hot and
+the crossings (doc/crossings.rst), and the drawn wiring adds the rest. On the schematic the trim landed on
+the best code at the three corners, with 245 to 258 kHz after trim (doc/failures.rst).
 
 What is not met yet stands in signoff/pending with its reason, and `make test` prints that list.
 
