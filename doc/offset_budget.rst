@@ -126,13 +126,13 @@ Sum
      - 685
      - 3.38
      - 200 nA and 3%
-   * - Monte Carlo, 30 samples, tt (whole sign-off run)
-     - see README
-     - see README
+   * - Monte Carlo, 30 samples, tt (whole sign-off run of commit b7d3d13, integrators 1 and 3 extracted)
+     - 826
+     - 3.22
      -
-   * - Monte Carlo, 300 samples, tt (``make montecarlo``)
-     - see below
-     - see below
+   * - Monte Carlo, 300 samples, tt (``make montecarlo``, schematic, doc/montecarlo.rst)
+     - 755
+     - 3.43
      -
 
 The pmos mirror devices dominate. Each carries about 90 nA of the offset, so meeting 200 nA needs their
