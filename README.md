@@ -45,7 +45,7 @@ extracted from it (capacitance only), while integrator 2 stays schematic.
 
 ## Results
 
-The rows below come from the whole sign-off run of commit b7d3d13 (`make test` in a clean clone), at tt
+The rows below come from the whole sign-off run of commit 551939c (`.ci/run` in a clean clone), at tt
 (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and
 cap low). That run took 21 minutes of wall time and 1.64 hours of CPU time on 8 cores, with other
 simulations sharing the machine, and ended SIGNOFF OPEN for both configurations. Integrators 1 and 3 are
