@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/illo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt

@@ -85,8 +85,8 @@ run, the extracted integrator alone with its bias, DAC and loads), reads in degr
 | fast_hot | -0.35 | -0.98 | -1.05 |
 
 The limit is 0.25 degrees either way, so the row is open. The lead of the op-amp was set on the schematic,
-where the lag bench put every integrator within -0.63 to +0.40 degrees over tt, slow_cold, fast_hot and
-the crossings (doc/crossings.rst), and the drawn wiring adds the rest. On the schematic the trim landed on
+where the lag bench puts every integrator within -0.46 to +0.52 degrees over the nine crossings
+(doc/crossings.rst), and the drawn wiring adds the rest. On the schematic the trim landed on
 the best code at the three corners, with 245 to 258 kHz after trim (doc/failures.rst).
 
 What is not met yet stands in signoff/pending with its reason, and `make test` prints that list.
