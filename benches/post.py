@@ -78,6 +78,22 @@ def fullscale():
     show("gain_change_pct", measure.greatest(changes))
 
 
+AMPLITUDE_LEVELS_UA = (1, 2, 4, 6, 8, 10)
+AMPLITUDE_TONES = {50e3: ("a50k", 2), 250e3: ("a250k", 5)}
+
+
+def amplitude():
+    """Gain change at each level against the 1 uA gain, signed, so compression reads negative."""
+    for f, (prefix, periods) in AMPLITUDE_TONES.items():
+        gains = {}
+        for level in AMPLITUDE_LEVELS_UA:
+            t, iout, ipin = record(f"{prefix}_{level}u.txt", ["time", "iout", "ipin"])
+            gains[level] = abs(measure.fundamental(t, iout, f, periods) / measure.fundamental(t, ipin, f, periods))
+        show(f"gain_{f / 1e3:g}khz_1ua", gains[1])
+        for level in AMPLITUDE_LEVELS_UA[1:]:
+            show(f"gain_change_pct_{f / 1e3:g}khz_{level}ua", 100.0 * (gains[level] / gains[1] - 1.0))
+
+
 def trimrange():
     codes, fc = record("fc_codes.txt", ["code", "fc"])
     if list(codes) != list(range(32)):
@@ -89,7 +105,7 @@ def trimrange():
     show("best_code", figures["best_code"])
 
 
-COMMANDS = {f.__name__: f for f in (thd, tone, loop, step, startup, fullscale, trimrange)}
+COMMANDS = {f.__name__: f for f in (thd, tone, loop, step, startup, fullscale, amplitude, trimrange)}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in COMMANDS:
