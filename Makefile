@@ -10,8 +10,11 @@ BENCH ?= tone
 JOBS ?= 4
 CROSSINGS := sf fs ss ff slow_hot fast_hot_low slow_passives_low fast_passives_high fast_cold
 CROSSING_BENCHES := lag trim fullscale dcgain ac
+RUN ?= build/signoff/illo
+MONTECARLO ?= build/signoff/schematic.sim.dcgain/spec/dcgain
+OFFSET_SIGMA_NA ?= 685
 
-.PHONY: deps main test pytest signoff sim lag design plots layout crossings montecarlo
+.PHONY: deps main test pytest signoff sim lag design plots datasheet layout crossings montecarlo
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
@@ -50,6 +53,35 @@ design: deps
 
 plots: layout
 	$(PYTHON_EXE) doc/plot_layout.py
+
+# Outside CI: the datasheet's runs at -j 3 or less, then its plots and main table from them and from RUN,
+# a whole run of $(CONFIG). Each plot names the commit of the tree that ran, read from git where the run
+# folder lies, so give RUN_COMMIT or MONTECARLO_COMMIT when that tree has moved on since.
+RUN_COMMIT ?= $(shell git -C $(RUN) rev-parse --short HEAD 2>/dev/null)
+MONTECARLO_COMMIT ?= $(shell git -C $(MONTECARLO) rev-parse --short HEAD 2>/dev/null)
+HEAD_COMMIT = $(shell git rev-parse --short HEAD)
+CONFIG_NAME := $(basename $(notdir $(CONFIG)))
+DATASHEET_CORNERS := tt,slow_cold,fast_hot
+
+datasheet: deps layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	test -f $(RUN)/spec/values.csv -a -n "$(RUN_COMMIT)"
+	test -d $(MONTECARLO) -a -n "$(MONTECARLO_COMMIT)"
+	signoff sim benches/schematic.toml trim --corner $(DATASHEET_CORNERS) --samples 0 -j 3
+	signoff sim $(CONFIG) amplitude --corner $(DATASHEET_CORNERS) -j 3
+	signoff sim $(CONFIG) lagsweep --corner tt
+	$(PYTHON) doc/plots/response.py doc/response.png \
+		--run benches/schematic.toml build/signoff/schematic.sim.trim/spec/trim $(HEAD_COMMIT) \
+		--run $(CONFIG) $(RUN)/spec/trim $(RUN_COMMIT)
+	$(PYTHON) doc/plots/trimlaw.py doc/trim_law.png --run $(CONFIG) $(RUN)/spec/trimrange $(RUN_COMMIT)
+	$(PYTHON) doc/plots/amplitude.py doc/amplitude.png \
+		--run $(CONFIG) build/signoff/$(CONFIG_NAME).sim.amplitude/spec/amplitude $(HEAD_COMMIT)
+	$(PYTHON) doc/plots/offset.py doc/offset.png --run benches/schematic.toml $(MONTECARLO) $(MONTECARLO_COMMIT) \
+		--sigma $(OFFSET_SIGMA_NA) --source "offset budget"
+	$(PYTHON) doc/plots/lagsweep.py doc/excess_phase.png \
+		--run $(CONFIG) build/signoff/$(CONFIG_NAME).sim.lagsweep/spec/lagsweep $(HEAD_COMMIT)
+	$(PYTHON) doc/plots/table.py $(RUN) $(RUN_COMMIT) --config $(CONFIG) > build/main_table.rst
+	mv build/main_table.rst doc/main_table.rst
 
 # outside CI: the shortest benches at the crossings, one log a corner in build/crossings/
 crossings: deps

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Gain change against input amplitude at 50 kHz and 250 kHz, from amplitude bench runs."""
+
+import re
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+import runs  # noqa: E402
+
+TONES_KHZ = (50, 250)
+STYLES = ("-", "--", ":", "-.")
+
+
+def changes(folder, khz):
+    """Gain change in percent against the 1 uA gain, by level in uA, from the bench's post.log."""
+    found = runs.figures(folder / "post.log")
+    levels = {1.0: 0.0}
+    for name, value in found.items():
+        match = re.fullmatch(rf"gain_change_pct_{khz}khz_(\d+)ua", name)
+        if match:
+            levels[float(match[1])] = value
+    if len(levels) < 3:
+        raise runs.MeasureError(f"{folder}/post.log has {len(levels) - 1} gain changes at {khz} kHz")
+    if f"gain_{khz}khz_1ua" not in found:
+        raise runs.MeasureError(f"{folder}/post.log prints no gain_{khz}khz_1ua")
+    return found[f"gain_{khz}khz_1ua"], sorted(levels.items())
+
+
+def main():
+    options = runs.parser(__doc__).parse_args()
+    figure, panels = plt.subplots(1, 2, figsize=runs.FIGURE_SIZE)
+
+    for run, style in zip(runs.runs(options), STYLES):
+        for corner in runs.corners(options):
+            folder = run.corner(corner)
+            temp, vdd = runs.conditions(folder)
+            for panel, khz in zip(panels, TONES_KHZ):
+                gain, points = changes(folder, khz)
+                levels, values = zip(*points)
+                panel.plot(levels, values, "o" + style, markersize=4, color=runs.COLOURS.get(corner),
+                           label=f"{corner} ({temp:g} C, {vdd:g} V), gain {gain:.3f} at 1 uA, {run.config}")
+
+    # full scale: 10 uA peak within 2% of the small-signal gain
+    for panel, khz in zip(panels, TONES_KHZ):
+        panel.axhspan(-2, 2, color="#dddddd", zorder=0, label="within 2%")
+        panel.axhline(0, color="#888888", linewidth=0.8)
+        panel.set_xlim(0, 10.5)
+        panel.set_xlabel("input amplitude (uA peak)")
+        panel.set_title(f"{khz} kHz", fontsize=10)
+        panel.grid(True, linewidth=0.3)
+        panel.legend(fontsize=7, loc="lower left")
+    panels[0].set_ylabel("gain change against 1 uA peak (%)")
+    figure.suptitle("ILLO gain against input amplitude, code 13", fontsize=10)
+
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    runs.save(figure, options.output, runs.caption("Amplitude", options))
+
+
+if __name__ == "__main__":
+    main()
