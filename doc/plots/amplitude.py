@@ -37,21 +37,22 @@ def main():
         for corner in runs.corners(options):
             folder = run.corner(corner)
             temp, vdd = runs.conditions(folder)
+            found = {khz: changes(folder, khz) for khz in TONES_KHZ}
+            gains = ", ".join(f"{found[khz][0]:.3f}" for khz in TONES_KHZ)
             for panel, khz in zip(panels, TONES_KHZ):
-                gain, points = changes(folder, khz)
-                levels, values = zip(*points)
+                levels, values = zip(*found[khz][1])
                 panel.plot(levels, values, "o" + style, markersize=4, color=runs.COLOURS.get(corner),
-                           label=f"{corner} ({temp:g} C, {vdd:g} V), gain {gain:.3f} at 1 uA, {run.config}")
+                           label=f"{corner} ({temp:g} C, {vdd:g} V), gain at 1 uA {gains}, {run.config}")
 
     # full scale: 10 uA peak within 2% of the small-signal gain
     for panel, khz in zip(panels, TONES_KHZ):
-        panel.axhspan(-2, 2, color="#dddddd", zorder=0, label="within 2%")
+        panel.axhspan(-2, 2, color="#dddddd", zorder=0, label="within 2% (full_scale row at 250 kHz)")
         panel.axhline(0, color="#888888", linewidth=0.8)
         panel.set_xlim(0, 10.5)
         panel.set_xlabel("input amplitude (uA peak)")
         panel.set_title(f"{khz} kHz", fontsize=10)
         panel.grid(True, linewidth=0.3)
-        panel.legend(fontsize=7, loc="lower left")
+    panels[0].legend(fontsize=7, loc="lower left")
     panels[0].set_ylabel("gain change against 1 uA peak (%)")
     figure.suptitle("ILLO gain against input amplitude, code 13", fontsize=10)
 
