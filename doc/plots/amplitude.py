@@ -38,11 +38,12 @@ def main():
             folder = run.corner(corner)
             temp, vdd = runs.conditions(folder)
             found = {khz: changes(folder, khz) for khz in TONES_KHZ}
-            gains = ", ".join(f"{found[khz][0]:.3f}" for khz in TONES_KHZ)
+            gains = " and ".join(f"{found[khz][0]:.3f}" for khz in TONES_KHZ)
+            source = f", {run.config}" if len(options.run) > 1 else ""
             for panel, khz in zip(panels, TONES_KHZ):
                 levels, values = zip(*found[khz][1])
                 panel.plot(levels, values, "o" + style, markersize=4, color=runs.COLOURS.get(corner),
-                           label=f"{corner} ({temp:g} C, {vdd:g} V), gain at 1 uA {gains}, {run.config}")
+                           label=f"{corner} ({temp:g} C, {vdd:g} V), gain {gains} at 1 uA{source}")
 
     # full scale: 10 uA peak within 2% of the small-signal gain
     for panel, khz in zip(panels, TONES_KHZ):
