@@ -36,7 +36,8 @@ def test_conditions_from_the_header(tmp_path):
 
 
 def test_extracted_cells_from_the_netlist(tmp_path):
-    (tmp_path / "cells.spice").write_text("* The cells of bench ac\n* illo_int_c, extracted by Magic\n.subckt illo_int_c a b\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench ac\n* illo_int_c, extracted by Magic\n.subckt illo_int_c a b\n")
     assert runs.netlist([tmp_path]).startswith("illo_int_c extracted")
-    (tmp_path / "cells.spice").write_text("* The cells of bench ac\n.subckt illo_int_c a b\n")
+    cells.write_text("* The cells of bench ac\n.subckt illo_int_c a b\n")
     assert runs.netlist([tmp_path]) == "every cell from its schematic"

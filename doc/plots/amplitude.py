@@ -62,4 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    runs.start(main)

@@ -25,7 +25,8 @@ def main():
     for run, style in zip(runs.runs(options), STYLES):
         for corner in runs.corners(options):
             folder = run.corner(corner)
-            freq, *excess = measure.read_table(folder / "lagsweep.txt", ["freq"] + [name for name, _, _ in INTEGRATORS])
+            columns = ["freq"] + [name for name, _, _ in INTEGRATORS]
+            freq, *excess = measure.read_table(folder / "lagsweep.txt", columns)
             temp, vdd = runs.conditions(folder)
             for values, (_, name, colour) in zip(excess, INTEGRATORS):
                 whole.semilogx(freq, values, style, color=colour)
@@ -52,4 +53,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    runs.start(main)

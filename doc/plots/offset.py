@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Histogram of the input-referred offset over Monte Carlo samples of the dcgain bench, with the predicted normal curve."""
+"""Offset histogram over the Monte Carlo samples of the dcgain bench, with the predicted normal curve."""
 
 import re
 
@@ -16,7 +16,8 @@ OFFSET_LIMIT_NA = 200
 
 def samples(run, corner):
     """offset_na of every sample folder CORNER_sample_N, in sample order."""
-    folders = [path for path in run.folder.iterdir() if re.fullmatch(rf"{re.escape(corner)}_sample_\d+", path.name)]
+    pattern = rf"{re.escape(corner)}_sample_\d+"
+    folders = [path for path in run.folder.iterdir() if re.fullmatch(pattern, path.name)]
     if not folders:
         raise runs.MeasureError(f"{run.folder} has no {corner}_sample_N runs")
     folders.sort(key=lambda path: int(path.name.rsplit("_", 1)[1]))
@@ -27,7 +28,7 @@ def main():
     arguments = runs.parser(__doc__)
     arguments.set_defaults(corners="tt")
     arguments.add_argument("--sigma", type=float, required=True, help="predicted offset sigma in nA")
-    arguments.add_argument("--source", default="model", help="where the predicted sigma comes from, for the legend")
+    arguments.add_argument("--source", default="model", help="where the predicted sigma comes from")
     options = arguments.parse_args()
     if not options.sigma > 0:
         raise runs.MeasureError(f"predicted sigma {options.sigma} nA must be positive")
@@ -56,7 +57,8 @@ def main():
     axis.set_ylabel(f"samples in {width:.0f} nA")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8, loc="upper left")
-    axis.set_title(f"ILLO input-referred offset over {offsets.size} mismatch samples, {corner}, code 13", fontsize=10)
+    axis.set_title(f"ILLO input-referred offset over {offsets.size} mismatch samples, {corner}, code 13",
+                   fontsize=10)
 
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     first = run.corner(f"{corner}_sample_1")
@@ -65,4 +67,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    runs.start(main)

@@ -37,12 +37,21 @@ class Run:
         return f"{self.config} at {self.commit}"
 
 
+def start(main):
+    """Run a plot script's main, turning a bad run folder into a one-line error."""
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"{Path(sys.argv[0]).name}: {error}")
+
+
 def parser(description):
     arguments = argparse.ArgumentParser(description=description)
     arguments.add_argument("output", help="PNG to write")
     arguments.add_argument("--run", nargs=3, action="append", required=True,
                            metavar=("CONFIG", "FOLDER", "COMMIT"),
-                           help="configuration, bench folder (build/signoff/NAME/spec/BENCH) and commit of the tree that ran")
+                           help="configuration, bench folder (build/signoff/NAME/spec/BENCH) and the commit "
+                                "of the tree that ran")
     arguments.add_argument("--corners", default=",".join(CORNERS), help="corners, with commas between them")
     return arguments
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's main table, in reStructuredText, from a whole signoff run's spec/values.csv and spec/table.md."""
+"""The datasheet's main table in reStructuredText, from spec/values.csv and spec/table.md of a whole run."""
 
 import argparse
 import csv
@@ -113,7 +113,8 @@ def specification(config):
     specs = list(settings.get("spec", []))
     if "include" in settings:
         specs += tomllib.loads(Path(settings["include"]).read_text()).get("spec", [])
-    return {spec["about"]: (spec["name"], spec.get("figure", "").split(".")[0]) for spec in specs if "about" in spec}
+    return {spec["about"]: (spec["name"], spec.get("figure", "").split(".")[0])
+            for spec in specs if "about" in spec}
 
 
 def show(value):
@@ -121,7 +122,7 @@ def show(value):
 
 
 def names(table, values, config):
-    """(name, bench) of each table.md row: by description from the configuration, else in the order of values.csv."""
+    """(name, bench) of each table.md row, by description from the configuration or else by order."""
     if config:
         rows = specification(config)
         missing = [row["Row"] for row in table if row["Row"] not in rows]
@@ -186,7 +187,7 @@ def main():
     arguments = argparse.ArgumentParser(description=__doc__)
     arguments.add_argument("run", help="folder of a whole run, build/signoff/NAME")
     arguments.add_argument("commit", help="commit of the tree that ran")
-    arguments.add_argument("--config", help="configuration of the run, to name every row and tell which benches ran extracted cells")
+    arguments.add_argument("--config", help="configuration of the run, to name every row and find its bench")
     options = arguments.parse_args()
     try:
         rows = rows_of(options.run, options.config)

@@ -26,7 +26,8 @@ def main():
             label = (f"{corner} ({temp:g} C, {vdd:g} V), code nearest 250 kHz {best}, "
                      f"largest step {figures['step_max_pct']:.2f}%, {run.config}")
             axis.plot(codes, fc / 1e3, "o-", markersize=3, color=runs.COLOURS.get(corner), label=label)
-            axis.plot(best, fc[best] / 1e3, "s", markersize=8, markerfacecolor="none", color=runs.COLOURS.get(corner))
+            axis.plot(best, fc[best] / 1e3, "s", markersize=8, markerfacecolor="none",
+                      color=runs.COLOURS.get(corner))
 
     # cut-off after trim, 250 kHz within 8%
     axis.axhspan(230, 270, color="#dddddd", zorder=0, label="230 to 270 kHz")
@@ -45,4 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    runs.start(main)
