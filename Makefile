@@ -12,6 +12,7 @@ CROSSINGS := sf fs ss ff slow_hot fast_hot_low slow_passives_low fast_passives_h
 CROSSING_BENCHES := lag trim fullscale dcgain ac
 RUN ?= build/signoff/illo
 MONTECARLO ?= build/signoff/schematic.sim.dcgain/spec/dcgain
+# predicted offset sigma of the offset and DC gain budget, drawn over the Monte Carlo histogram
 OFFSET_SIGMA_NA ?= 685
 
 .PHONY: deps main test pytest signoff sim lag design plots datasheet layout crossings montecarlo
