@@ -188,6 +188,25 @@ On commit bc998a1 the trim bench (``signoff sim signoff/illo.toml trim --corner 
 code at tt, slow_cold and fast_hot, and the trimmed cut-off stays within 245 to 258 kHz at -20, 27 and
 85 C. The price is an offset near 3 mV: a smaller mirror lags less, and matches worse.
 
+The model read the integrators too fast
+---------------------------------------
+
+The first model built every integrator from its blocks apart (OTA1 and OTA2 slices, the schematic op-amp
+with its OTA2 load) and took each integrator's excess phase in place. On the circuits of commit 5a26d27,
+``signoff sim signoff/illo.toml model --corner tt`` put its phase at 250 kHz 6 degrees above the trimmed
+transistors', so it chose code 13 where the trim found 15, and fc_error_pct read 5.4%. An ac run of the
+filter in place at code 13 gave two causes. The drawn integrators' op-amps integrate 4.1% slower than the
+schematic op-amp (A_G B of 1.517 and 1.513 against 1.585 Mrad/s), because the extracted wiring loads the
+Cc and lead nodes. And the copies that land on each X node deliver 1.5% less than they make, since their
+output capacitance (170 fF a copy on the schematic, 360 to 480 fF drawn) draws v_X = inet / gm1 from
+them. The ladder built from the in-place transfers with the complex copy ratios gave the filter's phase
+within 0.01 degrees, and with unit copy ratios 1.5 degrees high.
+
+Fix: integrators 1 and 3 now enter the model as the drawn integrator run whole with X driven, since its
+extracted op-amp cannot be run apart. Every copy's output conductance and capacitance is measured with
+its drive quiet and loads the X node that it lands on, and the ADC's 1 kOhm and 2 pF are on the output.
+The same run then read 0.15% (code 15 found and predicted), and slow_cold and fast_hot 1.27% and 0.48%.
+
 Attempts on the rows that stay open
 -----------------------------------
 
