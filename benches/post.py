@@ -53,6 +53,17 @@ def loop():
     show("pm_deg", measure.least(margins))
 
 
+def opamp_loop():
+    for code in (0, 13, 31):
+        freq, t_voltage = record(f"voltage_code{code}.txt", ["freq", "t_voltage"], complex_data=True)
+        freq_current, i_break = record(f"current_code{code}.txt", ["freq", "i_break"], complex_data=True)
+        if len(freq) != len(freq_current) or not (freq == freq_current).all():
+            raise measure.MeasureError(f"the two runs at code {code} have different frequencies")
+        loop_gain = measure.double_injection(t_voltage, i_break)
+        show("pm_deg", measure.phase_margin_deg(freq, loop_gain))
+        show(f"crossover_mhz_code{code}", measure.crossover_hz(freq, loop_gain) / 1e6)
+
+
 def step():
     t, iout, _ = record("step.txt", ["time", "iout", "ipin"])
     show("overshoot_pct", measure.overshoot_pct(t, iout, T_STEP))
@@ -105,7 +116,7 @@ def trimrange():
     show("best_code", figures["best_code"])
 
 
-COMMANDS = {f.__name__: f for f in (thd, tone, loop, step, startup, fullscale, amplitude, trimrange)}
+COMMANDS = {f.__name__: f for f in (thd, tone, loop, opamp_loop, step, startup, fullscale, amplitude, trimrange)}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in COMMANDS:

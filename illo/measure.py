@@ -298,6 +298,28 @@ def settle_time(t, y, t0, tolerance):
 
 # loop gain
 
+def _crossovers(freq, loop_gain):
+    freq, loop_gain = _pair("freq", freq, "loop_gain", loop_gain, allow_complex=True)
+    if not np.iscomplexobj(loop_gain):
+        raise MeasureError("loop_gain must be complex to have a phase")
+    if np.any(freq <= 0):
+        raise MeasureError("freq must be positive")
+    level = _db(_magnitude("loop_gain", loop_gain))
+
+    above, below = level[:-1], level[1:]
+    crossovers = []
+    for k in np.nonzero((above > 0) & (below <= 0))[0]:
+        share = level[k] / (level[k] - level[k + 1])
+        at_crossing = loop_gain[k] + share * (loop_gain[k + 1] - loop_gain[k])
+        phase = float(np.degrees(np.angle(at_crossing)))
+        if phase > 0:
+            phase -= 360.0
+        crossovers.append((180.0 + phase, float(freq[k] * (freq[k + 1] / freq[k]) ** share)))
+    if not crossovers:
+        raise MeasureError("the loop gain never falls through unity")
+    return min(crossovers)
+
+
 def phase_margin_deg(freq, loop_gain):
     """Worst of 180 + phase over every gain crossover of a complex loop gain.
 
@@ -307,23 +329,12 @@ def phase_margin_deg(freq, loop_gain):
     The phase at a crossover is taken in (-360, 0], from the loop gain interpolated between
     the points around it, so a phase past -180 gives a negative margin.
     """
-    freq, loop_gain = _pair("freq", freq, "loop_gain", loop_gain, allow_complex=True)
-    if not np.iscomplexobj(loop_gain):
-        raise MeasureError("loop_gain must be complex to have a phase")
-    level = _db(_magnitude("loop_gain", loop_gain))
+    return _crossovers(freq, loop_gain)[0]
 
-    above, below = level[:-1], level[1:]
-    margins = []
-    for k in np.nonzero((above > 0) & (below <= 0))[0]:
-        share = level[k] / (level[k] - level[k + 1])
-        at_crossing = loop_gain[k] + share * (loop_gain[k + 1] - loop_gain[k])
-        phase = float(np.degrees(np.angle(at_crossing)))
-        if phase > 0:
-            phase -= 360.0
-        margins.append(180.0 + phase)
-    if not margins:
-        raise MeasureError("the loop gain never falls through unity")
-    return float(min(margins))
+
+def crossover_hz(freq, loop_gain):
+    """Frequency of the crossover whose margin phase_margin_deg reports, interpolated in log frequency."""
+    return _crossovers(freq, loop_gain)[1]
 
 
 def double_injection(t_voltage, i_break):

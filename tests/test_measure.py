@@ -322,6 +322,27 @@ def test_phase_margin_refuses_bad_input():
         measure.phase_margin_deg(freq, np.full(101, np.nan + 0j))
 
 
+def test_crossover_of_an_integrator_with_pole():
+    wu, p2 = 2 * np.pi * 1e6, 2 * np.pi * 2e6
+    freq = np.logspace(3, 9, 3001)
+    s = 2j * np.pi * freq
+    loop = wu / s / (1 + s / p2)
+    crossing = math.sqrt(p2**2 * (-1 + math.sqrt(1 + 4 * wu**2 / p2**2)) / 2)
+    assert measure.crossover_hz(freq, loop) == pytest.approx(crossing / (2 * np.pi), rel=1e-3)
+
+
+@pytest.mark.parametrize("start, stop, worst_hz", [(-100, -160, 1e4), (-160, -100, 1e2)])
+def test_crossover_is_the_one_with_the_worst_margin(start, stop, worst_hz):
+    freq, loop = three_crossings(start, stop)
+    assert measure.crossover_hz(freq, loop) == pytest.approx(worst_hz, rel=1e-3)
+
+
+def test_crossover_refuses_a_zero_frequency():
+    freq = np.linspace(0, 1e5, 101)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.crossover_hz(freq, 1e3 / (1j * (freq + 1)))
+
+
 # trim range
 
 def linear_law(fc_at_13=250e3):

@@ -1,4 +1,4 @@
-"""The probed copy of the filter used by the loop and lag benches is the filter itself."""
+"""The probed copies used by the loop, lag and opamp_loop benches are the circuits they stand for."""
 
 from pathlib import Path
 
@@ -64,15 +64,19 @@ def canonical(ports, body, probe_prefixes=(), injection_prefixes=()):
         name: ([find(n) for n in nodes], rest) for name, (nodes, rest) in elements.items()}
 
 
-def same_circuit(top_path, probed_path):
-    top_ports, top = canonical(*subckt(top_path, "illo"))
-    probed_ports, probed = canonical(*subckt(probed_path, "illo_probed"),
-                                     probe_prefixes=("vbreak", "vx"), injection_prefixes=("ibreak",))
+def same_circuit(top_path, probed_path, names=("illo", "illo_probed"), probes=("vbreak", "vx"),
+                 injections=("ibreak",), renamed=None):
+    top_ports, top = canonical(*subckt(top_path, names[0]))
+    probed_ports, probed = canonical(*subckt(probed_path, names[1]),
+                                     probe_prefixes=probes, injection_prefixes=injections)
     assert sorted(top) == sorted(probed)
 
     mapping = dict(zip(probed_ports, top_ports))
     for name, (nodes, rest) in top.items():
         probed_nodes, probed_rest = probed[name]
+        if renamed and name in renamed:
+            assert probed_rest[0] == renamed[name][1], name
+            probed_rest = [renamed[name][0]] + probed_rest[1:]
         assert rest == probed_rest, name
         for mine, theirs in zip(probed_nodes, nodes):
             assert mapping.setdefault(mine, theirs) == theirs, (name, mine, theirs)
@@ -95,6 +99,81 @@ def test_a_changed_copy_is_seen(tmp_path, old, new):
     broken.write_text(text.replace(old, new))
     with pytest.raises(AssertionError):
         same_circuit(ROOT / "cells/illo.spice", broken)
+
+
+# op-amp of integrator 2 with its Miller loop broken, in the opamp_loop bench
+
+OPAMP_NAMES = ("illo_opamp", "illo_opamp_probed")
+INT_L_NAMES = ("illo_int_l", "illo_int_l")
+INT_L_RENAMED = {"xamp": OPAMP_NAMES}
+
+
+def same_opamp(probed_path):
+    same_circuit(ROOT / "cells/illo_opamp.spice", probed_path, OPAMP_NAMES, ("vbreak",), ("ibreak",))
+
+
+def check_break(probed_path):
+    """The break's + side is the output port, and its - side holds Cc, the break and the injection alone."""
+    ports, body = subckt(probed_path, "illo_opamp_probed")
+    plus, minus = body["vbreak"][:2]
+    assert plus == "out" and "out" in ports and minus not in ports
+    on_minus = sorted(name for name, words in body.items() if minus in split_element(name, words)[0])
+    assert on_minus == ["ibreak", "vbreak", "xcc"]
+    assert body["ibreak"][1] == minus
+
+
+def test_probed_opamp_is_the_opamp():
+    same_opamp(ROOT / "benches/opamp_probed.inc")
+
+
+def test_break_drives_cc_from_the_follower():
+    check_break(ROOT / "benches/opamp_probed.inc")
+
+
+def test_int_l_copy_is_int_l_but_for_the_opamp():
+    includes = [line for line in (ROOT / "benches/opamp_loop.sp").read_text().splitlines()
+                if line.lower().startswith(".include")]
+    assert not any("illo_int_l" in line for line in includes)
+    same_circuit(ROOT / "cells/illo_int_l.spice", ROOT / "benches/opamp_loop.sp", INT_L_NAMES,
+                 renamed=INT_L_RENAMED)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Xout oi d1 vdd vdd", "Xout oi dm vdd vdd"),
+    ("Xcc miller d1 sky130_fd_pr__cap_mim_m3_1 W=44.72", "Xcc miller d1 sky130_fd_pr__cap_mim_m3_1 W=63.25"),
+    ("ibreak vss miller dc 0", "ibreak vss miller dc 1u"),
+])
+def test_a_changed_opamp_copy_is_seen(tmp_path, old, new):
+    text = (ROOT / "benches/opamp_probed.inc").read_text()
+    assert old in text
+    broken = tmp_path / "opamp_probed.inc"
+    broken.write_text(text.replace(old, new))
+    with pytest.raises(AssertionError):
+        same_opamp(broken)
+
+
+def test_cc_moved_ahead_of_the_break_is_seen(tmp_path):
+    text = (ROOT / "benches/opamp_probed.inc").read_text()
+    broken = tmp_path / "opamp_probed.inc"
+    broken.write_text(text.replace("Xcc miller d1", "Xcc out d1"))
+    # shorting the break hides which side Cc hangs on, so the equality alone still holds
+    same_opamp(broken)
+    with pytest.raises(AssertionError):
+        check_break(broken)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xamp vdd vss x vcm op iop illo_opamp_probed", "xamp vdd vss vcm x op iop illo_opamp_probed"),
+    ("xamp vdd vss x vcm op iop illo_opamp_probed", "xamp vdd vss x vcm op iop illo_opamp"),
+    ("outn2 t4 vcasp vcasn illo_slice units=4", "outn2 t8 vcasp vcasn illo_slice units=4"),
+])
+def test_a_changed_int_l_copy_is_seen(tmp_path, old, new):
+    text = (ROOT / "benches/opamp_loop.sp").read_text()
+    assert old in text
+    broken = tmp_path / "opamp_loop.sp"
+    broken.write_text(text.replace(old, new))
+    with pytest.raises(AssertionError):
+        same_circuit(ROOT / "cells/illo_int_l.spice", broken, INT_L_NAMES, renamed=INT_L_RENAMED)
 
 
 def test_missing_subcircuit_fails():
