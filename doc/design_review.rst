@@ -214,12 +214,13 @@ decks of its own, which are not kept in the project. None of the four is fixed y
      - The op-amp's own Miller loop, with the follower inside it, has 8.4 to 12.4 degrees of margin alone
        with 2.3 to 3.25 pF of load, and 9.8 to 20.6 degrees in place in integrator 1 (double injection
        at the follower end of Cc, crossover 11 to 31 MHz). The node oi is light, so the loop crosses
-       far above the follower's pole. No project bench measures this loop.
+       far above the follower's pole.
      - risks stability
      - Not made. Return Cc to oi or through a cascode current buffer, and hold the load constant over
        the codes with gate-only replicas of the switched slices. A stability row for this loop comes
        with that change.
-     - none in the project yet; listed as illo_opamp_loop in signoff/pending
+     - opamp_loop row (opamp_loop bench, double injection at the follower end of Cc in integrator 2 in
+       place): 10.1 to 21.3 degrees at the three corners in ``signoff sim``; open in signoff/pending
    * - 20
      - Extraction adds 0.2 to 0.6 degrees of lag to integrators 1 and 3 only, while the lead was set on
        the schematic. With the plan's sensitivities the worst spread costs 3.9% of trimmed cut-off
