@@ -80,6 +80,23 @@ def states(freq_hz, rates, lag_deg=None, lag_hz=TRIM_HZ):
     return np.linalg.solve(system, drive)[:, :, 0]
 
 
+def node_responses(freq_hz, rates):
+    """Current transfer iout over a current injected into each integrator node, one column a node."""
+    rates = np.asarray(rates, dtype=float)
+    order = rates.size
+    coupling = np.zeros((order, order))
+    coupling[0, 0] = 1.0
+    coupling[-1, -1] = 1.0
+    for k in range(order - 1):
+        coupling[k, k + 1] = 1.0
+        coupling[k + 1, k] = -1.0
+
+    s = 2j * np.pi * np.atleast_1d(np.asarray(freq_hz, dtype=float))
+    system = coupling[None, :, :] + np.einsum("f,kl->fkl", s, np.diag(1.0 / rates))
+    drive = np.broadcast_to(np.eye(order, dtype=complex), system.shape)
+    return np.linalg.solve(system, drive)[:, -1, :]
+
+
 def response(freq_hz, rates, lag_deg=None):
     """Current transfer iout/iin."""
     return states(freq_hz, rates, lag_deg)[:, -1]
