@@ -17,8 +17,8 @@ CODE = 13
 NOISE_START_HZ = 10.0
 NOISE_STOP_HZ = 250e3
 OTA1_STEP = 0.005
-OTA2_SPAN = 0.1
-OTA2_STEP = 0.01
+OTA2_SPAN = 0.12
+OTA2_STEP = 0.02
 OTA2_STATE = 2.5e-6
 SERVO_GAIN = 100
 
@@ -40,15 +40,14 @@ def _bits(code):
 
 
 def _common(header, netlist, seed):
-    """Header, cells, supply, PTAT bias and the bias cell; seed None is the nominal run."""
+    """Header, cells, supply, PTAT bias and the bias cell; seed None is the nominal run, without mismatch."""
     lines = ["* ILLO block run for the spread model"]
 
     # The kit keeps the first .option seed of a deck, and the header brings its own, so ours goes first.
     if seed is not None:
         lines.append(f".option seed={seed}")
     lines.append(f".include {header}")
-    if seed is not None:
-        lines.append(".param MC_MM_SWITCH=1")
+    lines.append(f".param MC_MM_SWITCH={0 if seed is None else 1}")
     lines += [
         f".include {netlist}",
         "",
@@ -69,21 +68,17 @@ def _park(nodes):
     return [f"vpark_{node} {node} 0 1.0" for node in nodes]
 
 
-def _ota2(index, drive):
-    """Six OTA2 slices at the trim code with their DAC, outputs held on the X level through ammeters."""
-    lines = [f"* OTA2 {index}"]
+def _ota2():
+    """Six OTA2 slices on op at the trim code with their DAC, outputs held on the X level through ammeters."""
+    lines = ["* OTA2"]
     for bit, value in zip((4, 3, 2, 1, 0), _bits(CODE)):
-        lines.append(f"vbit{bit}_{index} b{bit}_{index} 0 {{{value}*vdd}}")
-    lines.append(
-        f"xdac{index} vdd 0 idac{index} " + " ".join(f"b{bit}_{index}" for bit in (4, 3, 2, 1, 0))
-        + f" tf_{index} ts16_{index} ts8_{index} ts4_{index} ts2_{index} ts1_{index} illo_dac"
-    )
-    outputs = " ".join(f"{name}_{index}" for name in OTA2_OUTPUTS)
+        lines.append(f"vbit{bit} b{bit} 0 {{{value}*vdd}}")
+    lines.append("xdac vdd 0 idac1 b4 b3 b2 b1 b0 tf ts16 ts8 ts4 ts2 ts1 illo_dac")
+    outputs = " ".join(OTA2_OUTPUTS)
     for units, tail in ((32, "tf"), (16, "ts16"), (8, "ts8"), (4, "ts4"), (2, "ts2"), (1, "ts1")):
-        lines.append(f"xo2_{units}_{index} vdd 0 {drive} vcm2 {outputs} {tail}_{index} vcasp vcasn illo_slice "
-                     f"units={units}")
+        lines.append(f"xo2_{units} vdd 0 op vcm2 {outputs} {tail} vcasp vcasn illo_slice units={units}")
     for name in OTA2_OUTPUTS:
-        lines.append(f"v{name}_{index} {name}_{index} hold 0")
+        lines.append(f"v{name} {name} hold 0")
     return lines
 
 
@@ -154,7 +149,7 @@ def backend_deck(header, netlist, seed=None, record="backend"):
         f"eservo xs hold op ref {-SERVO_GAIN}",
         "vin xa xs 0 ac 1",
         "xamp vdd 0 xa vcm op iop1 illo_opamp",
-        *_ota2(1, "op"),
+        *_ota2(),
     ]
     control = [
         "",
@@ -163,13 +158,13 @@ def backend_deck(header, netlist, seed=None, record="backend"):
         f"dc vsweep {-OTA2_SPAN:g} {OTA2_SPAN:g} {OTA2_STEP:g}",
         "let vin_diff = v(xa) - v(vcm)",
         "let vout_diff = v(op) - v(vcm2)",
-        f"wrdata {record}.txt vout_diff vin_diff " + " ".join(f"i(v{name}_1)" for name in OTA2_OUTPUTS),
+        f"wrdata {record}.txt vout_diff vin_diff " + " ".join(f"i(v{name})" for name in OTA2_OUTPUTS),
     ]
     if seed is None:
         for name in OTA2_OUTPUTS:
-            lines.append(f"h{name} sense_{name} 0 v{name}_1 1")
+            lines.append(f"h{name} sense_{name} 0 v{name} 1")
         for first, second in OTA2_PAIRS:
-            lines.append(f"h{first}_{second} sense_{first}_{second} 0 poly(2) v{first}_1 v{second}_1 0 1 1")
+            lines.append(f"h{first}_{second} sense_{first}_{second} 0 poly(2) v{first} v{second} 0 1 1")
         analyses = [("opamp", "v(op,ref)", "vin", "inoise")]
         analyses += [(name, f"v(sense_{name})", "vin", "onoise") for name in OTA2_OUTPUTS]
         analyses += [(f"{first}_{second}", f"v(sense_{first}_{second})", "vin", "onoise")
@@ -279,8 +274,7 @@ def run(header, netlist, folder, samples=20):
     spreads = spread.monte_carlo(nominal, drawn)
 
     freq, densities = _noise_records(folder, header)
-    gm1 = spread.assemble(nominal["ota1_gm"], nominal["ota1_error"], np.tile(nominal["copy_slope"], (3, 1)),
-                          np.tile(nominal["copy_intercept"], (3, 1)), np.full(3, nominal["vos"]))["gm1"]
+    gm1 = spread.by_node(nominal["ota1_gm"])
     total, shares, block = spread.filter_noise(
         freq, densities["ota1"], densities["opamp"], {name: densities[name] for name in OTA2_OUTPUTS},
         {(a, b): densities[f"{a}_{b}"] for a, b in OTA2_PAIRS}, gm1)

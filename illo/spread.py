@@ -1,10 +1,4 @@
-"""DC spread and in-band noise of ILLO from block-run records.
-
-The filter at DC is three node equations in the three op-amp outputs. Each OTA2 copy is a line in
-its op-amp's output, each OTA1 absorbs gm1 (v_X - vcm) plus an error current, and each op-amp holds
-its X node at vcm plus its input offset. Noise is each block's current density at its node,
-referred to the input through the ideal ladder.
-"""
+"""DC spread and in-band noise of ILLO from block-run records."""
 
 import math
 import re
@@ -188,12 +182,17 @@ def ideal_filter(gm=40e-6):
     }
 
 
-def _output_current(filt, iin):
-    slope = np.asarray(filt["copy_slope"], dtype=float)
-    intercept = np.asarray(filt["copy_intercept"], dtype=float)
-    absorbed = (np.asarray(filt["gm1"], dtype=float) * np.asarray(filt["vos"], dtype=float)
-                + np.asarray(filt["ota1_error"], dtype=float))
-    inject = np.asarray(filt.get("inject", np.zeros(3)), dtype=float)
+def _output_current(circuit, iin):
+    """iout from the node equations at X1, X2 and X3, whose unknowns are the op-amp outputs.
+
+    Each copy is a line in its op-amp's output, each OTA1 absorbs gm1 (v_X - vcm) plus its
+    error current, and each op-amp holds its X node at vcm plus its input offset.
+    """
+    slope = np.asarray(circuit["copy_slope"], dtype=float)
+    intercept = np.asarray(circuit["copy_intercept"], dtype=float)
+    absorbed = (np.asarray(circuit["gm1"], dtype=float) * np.asarray(circuit["vos"], dtype=float)
+                + np.asarray(circuit["ota1_error"], dtype=float))
+    inject = np.asarray(circuit.get("inject", np.zeros(3)), dtype=float)
     shape = np.broadcast_shapes(slope.shape[:-1], intercept.shape[:-1], absorbed.shape[:-1], inject.shape[:-1])
 
     # node equations in u = v_op - vcm2 of each integrator
@@ -215,32 +214,32 @@ def _output_current(filt, iin):
     return iout + iout_slope * states[..., iout_column]
 
 
-def dc_solve(filt, test_current=TEST_CURRENT):
+def dc_solve(circuit, test_current=TEST_CURRENT):
     """DC gain from iin = +-test_current and input-referred offset in A (iout at iin = 0 over the gain).
 
     A current injected into any node refers to the input 1:1 with its own sign, so the error
     current that an OTA1 absorbs from its node refers with the opposite sign.
     """
-    high = _output_current(filt, test_current)
-    low = _output_current(filt, -test_current)
+    high = _output_current(circuit, test_current)
+    low = _output_current(circuit, -test_current)
     gain = (high - low) / (2 * test_current)
-    offset = _output_current(filt, 0.0) / gain
+    offset = _output_current(circuit, 0.0) / gain
     return gain, offset
 
 
 # Monte Carlo over block samples
 
+def by_node(ota1_values):
+    """OTA1 figures by tail (..., 4) summed into the three nodes (..., 3)."""
+    values = np.asarray(ota1_values, dtype=float)
+    return np.stack([sum(values[..., TAILS.index(tail)] for tail in OTA1_SLICES[node]) for node in NODES], axis=-1)
+
+
 def assemble(ota1_gm, ota1_error, copy_slope, copy_intercept, vos):
     """Filter lines from the blocks: OTA1 by tail (..., 4), OTA2 by integrator and output (..., 3, 3),
     op-amp offsets by integrator (..., 3)."""
-    ota1_gm = np.asarray(ota1_gm, dtype=float)
-    ota1_error = np.asarray(ota1_error, dtype=float)
     copy_slope = np.asarray(copy_slope, dtype=float)
     copy_intercept = np.asarray(copy_intercept, dtype=float)
-
-    def by_node(values):
-        return np.stack([sum(values[..., TAILS.index(tail)] for tail in OTA1_SLICES[node]) for node in NODES],
-                        axis=-1)
 
     def by_copy(values):
         return np.stack([values[..., int(source[-1]) - 1, OUTPUTS.index(output)]
@@ -255,17 +254,17 @@ def assemble(ota1_gm, ota1_error, copy_slope, copy_intercept, vos):
     }
 
 
-def _check_blocks(name, blocks, count=None):
+def _check_blocks(name, blocks, ota1_rows=None, backend_rows=None):
     shapes = {"ota1_gm": (4,), "ota1_error": (4,), "copy_slope": (3,), "copy_intercept": (3,), "vos": ()}
     arrays = {}
-    for key, tail in shapes.items():
+    for key, shape in shapes.items():
         if key not in blocks:
             raise RecordError(f"{name} blocks have no {key}")
         array = np.asarray(blocks[key], dtype=float)
-        if count is not None:
-            tail = (count[key in ("ota1_gm", "ota1_error")],) + tail
-        if array.shape != tail:
-            raise RecordError(f"{name} {key} has shape {array.shape}, {tail} expected")
+        if ota1_rows is not None:
+            shape = (ota1_rows if key.startswith("ota1") else backend_rows,) + shape
+        if array.shape != shape:
+            raise RecordError(f"{name} {key} has shape {array.shape}, {shape} expected")
         if not np.all(np.isfinite(array)):
             raise RecordError(f"{name} {key} is not finite")
         arrays[key] = array
@@ -283,7 +282,7 @@ def monte_carlo(nominal, samples, draws=20000, seed=1):
     nominal = _check_blocks("nominal", nominal)
     ota1_count = np.asarray(samples.get("ota1_gm", np.zeros((0, 4)))).shape[0]
     backend_count = np.asarray(samples.get("vos", np.zeros(0))).shape[0]
-    samples = _check_blocks("sample", samples, {True: ota1_count, False: backend_count})
+    samples = _check_blocks("sample", samples, ota1_count, backend_count)
     if ota1_count < 2 or backend_count < 3:
         raise RecordError(f"{ota1_count} OTA1 and {backend_count} op-amp samples are too few")
 

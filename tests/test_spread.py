@@ -22,56 +22,56 @@ def test_ideal_filter_has_half_gain_and_no_offset():
 
 
 def test_iout_copy_error_moves_gain_one_to_one():
-    filt = spread.ideal_filter(GM)
-    filt["copy_slope"][copy_index("int3", "outp")] *= 1.01
-    gain, offset = spread.dc_solve(filt)
+    circuit = spread.ideal_filter(GM)
+    circuit["copy_slope"][copy_index("int3", "outp")] *= 1.01
+    gain, offset = spread.dc_solve(circuit)
     assert gain == pytest.approx(0.505, rel=1e-9)
     assert offset == pytest.approx(0.0, abs=1e-15)
 
 
 def test_termination_copy_error_moves_gain():
-    filt = spread.ideal_filter(GM)
-    filt["copy_slope"][copy_index("int3", "outn2")] *= 1.01
-    gain, _ = spread.dc_solve(filt)
+    circuit = spread.ideal_filter(GM)
+    circuit["copy_slope"][copy_index("int3", "outn2")] *= 1.01
+    gain, _ = spread.dc_solve(circuit)
     assert gain == pytest.approx(1 / 2.01, rel=1e-9)
 
 
 @pytest.mark.parametrize("error", [100e-9, -250e-9])
 def test_current_into_x2_refers_with_its_own_sign(error):
-    filt = spread.ideal_filter(GM)
-    filt["inject"] = np.array([0.0, error, 0.0])
-    _, offset = spread.dc_solve(filt)
+    circuit = spread.ideal_filter(GM)
+    circuit["inject"] = np.array([0.0, error, 0.0])
+    _, offset = spread.dc_solve(circuit)
     assert offset == pytest.approx(error, rel=1e-9)
     assert offset != pytest.approx(-error, rel=1e-3)
 
 
 @pytest.mark.parametrize("error", [100e-9, -250e-9])
 def test_ota1_error_at_x2_refers_with_the_opposite_sign(error):
-    filt = spread.ideal_filter(GM)
-    filt["ota1_error"] = np.array([0.0, error, 0.0])
-    _, offset = spread.dc_solve(filt)
+    circuit = spread.ideal_filter(GM)
+    circuit["ota1_error"] = np.array([0.0, error, 0.0])
+    _, offset = spread.dc_solve(circuit)
     assert offset == pytest.approx(-error, rel=1e-9)
     assert offset != pytest.approx(error, rel=1e-3)
 
 
 def test_iout_copy_intercept_refers_two_to_one():
-    filt = spread.ideal_filter(GM)
-    filt["copy_intercept"][copy_index("int3", "outp")] = 100e-9
-    _, offset = spread.dc_solve(filt)
+    circuit = spread.ideal_filter(GM)
+    circuit["copy_intercept"][copy_index("int3", "outp")] = 100e-9
+    _, offset = spread.dc_solve(circuit)
     assert offset == pytest.approx(200e-9, rel=1e-9)
 
 
 def test_opamp_offset_refers_through_gm1():
-    filt = spread.ideal_filter(GM)
-    filt["vos"] = np.array([0.0, 1e-3, 0.0])
-    _, offset = spread.dc_solve(filt)
+    circuit = spread.ideal_filter(GM)
+    circuit["vos"] = np.array([0.0, 1e-3, 0.0])
+    _, offset = spread.dc_solve(circuit)
     assert offset == pytest.approx(-2 * GM * 1e-3, rel=1e-9)
 
 
 def test_solve_takes_a_batch():
-    filt = spread.ideal_filter(GM)
-    filt["inject"] = np.array([[0.0, 1e-7, 0.0], [0.0, 0.0, -2e-7]])
-    gain, offset = spread.dc_solve(filt)
+    circuit = spread.ideal_filter(GM)
+    circuit["inject"] = np.array([[0.0, 1e-7, 0.0], [0.0, 0.0, -2e-7]])
+    gain, offset = spread.dc_solve(circuit)
     assert gain == pytest.approx([0.5, 0.5])
     assert offset == pytest.approx([1e-7, -2e-7])
 
