@@ -21,6 +21,8 @@ OTA2_SPAN = 0.12
 OTA2_STEP = 0.02
 OTA2_STATE = 2.5e-6
 SERVO_GAIN = 100
+SERVO_CLOSED_F = 1e-15
+SERVO_OPEN_F = 1e6
 
 # OTA1 positions fed by the bias cell's tails, in filter order
 OTA1_TAILS = ("t1", "t2a", "t2b", "t3")
@@ -82,13 +84,13 @@ def _ota2():
     return lines
 
 
-def _noise(analyses):
+def _noise(analyses, first=0):
     """Control lines for one .noise a block output, each spectrum written to noise_NAME.txt.
 
     Every .noise leaves a spectrum plot and an integrated one, so the spectra are noise1, noise3, ...
     """
     lines = []
-    for number, (name, output, source, kind) in enumerate(analyses):
+    for number, (name, output, source, kind) in enumerate(analyses, start=first):
         lines += [
             f"noise {output} {source} dec 20 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
             f"setplot noise{2 * number + 1}",
@@ -100,8 +102,9 @@ def _noise(analyses):
 def ota1_deck(header, netlist, seed=None, record="ota1"):
     """Four OTA1 slices on the four tails, X swept around vcm with xfb tied to it.
 
-    The nominal run adds the output noise of the first slice, read through an H source, and a
-    poly resistor on a current source whose noise shows that the kit's resistors are noisy.
+    The nominal run adds the output noise of the first slice, read through an H source, the noise
+    of vcm2, and a poly resistor on a current source whose noise shows that the kit's resistors
+    are noisy.
     """
     lines = _common(header, netlist, seed)
     lines += _park(["iop1", "iop2", "iop3", "idac1", "idac2", "idac3"])
@@ -130,6 +133,7 @@ def ota1_deck(header, netlist, seed=None, record="ota1"):
         ]
         control += ["op", 'echo "check_v = $&v(check)"']
         control += _noise([("ota1", "v(sense_ota1)", "vsweep", "onoise"),
+                           ("vcm2", "v(vcm2)", "vsweep", "onoise"),
                            ("check", "v(check)", "icheck", "onoise")])
     lines += control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -139,14 +143,18 @@ def backend_deck(header, netlist, seed=None, record="backend"):
     """Op-amp driving its OTA2 on DAC 1, as in integrator 1 without OTA1.
 
     An ideal servo of gain SERVO_GAIN moves the op-amp input until op sits at vcm2 plus the sweep,
-    so one .dc gives the op-amp input offset and the three OTA2 lines. The nominal run adds the
-    op-amp input noise, each OTA2 output's noise and the noise of each pair of outputs summed.
+    so one .dc gives the op-amp input offset and the three OTA2 lines. The nominal run adds each
+    OTA2 output's noise and the noise of each pair of outputs summed, with the servo holding op on
+    vcm2, and then the op-amp input noise.
     """
     lines = _common(header, netlist, seed)
     lines += _park(["t1", "t2a", "t2b", "t3", "iop2", "iop3", "idac2", "idac3"])
     lines += [
         "vsweep ref vcm2 0",
-        f"eservo xs hold op ref {-SERVO_GAIN}",
+        "eerror error 0 op ref 1",
+        "rservo error held 1",
+        f"cservo held 0 {SERVO_CLOSED_F:g}",
+        f"eservo xs hold held 0 {-SERVO_GAIN}",
         "vin xa xs 0 ac 1",
         "xamp vdd 0 xa vcm op iop1 illo_opamp",
         *_ota2(),
@@ -165,11 +173,16 @@ def backend_deck(header, netlist, seed=None, record="backend"):
             lines.append(f"h{name} sense_{name} 0 v{name} 1")
         for first, second in OTA2_PAIRS:
             lines.append(f"h{first}_{second} sense_{first}_{second} 0 poly(2) v{first} v{second} 0 1 1")
-        analyses = [("opamp", "v(op,ref)", "vin", "inoise")]
-        analyses += [(name, f"v(sense_{name})", "vin", "onoise") for name in OTA2_OUTPUTS]
+        analyses = [(name, f"v(sense_{name})", "vin", "onoise") for name in OTA2_OUTPUTS]
         analyses += [(f"{first}_{second}", f"v(sense_{first}_{second})", "vin", "onoise")
                      for first, second in OTA2_PAIRS]
-        control += _noise(analyses)
+        analyses.append(("opamp", "v(op)", "vin", "inoise"))
+        control += _noise(analyses[:-1])
+
+        # The closed servo would refer vcm2's noise over the op-amp's gain to its input, so the
+        # op-amp's own noise is taken with the servo open above a few microhertz.
+        control.append(f"alter cservo = {SERVO_OPEN_F:g}")
+        control += _noise(analyses[-1:], first=len(analyses) - 1)
     lines += control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -230,7 +243,7 @@ def _noise_records(folder, header):
                                  f"{expected:.3g} from 4kTR, its noise is not modelled")
 
     densities = {}
-    for name in ["ota1", "opamp", *OTA2_OUTPUTS, *(f"{a}_{b}" for a, b in OTA2_PAIRS)]:
+    for name in ["ota1", "vcm2", "opamp", *OTA2_OUTPUTS, *(f"{a}_{b}" for a, b in OTA2_PAIRS)]:
         grid, density = spread.read_wrdata(folder / f"noise_{name}.txt", ["freq", name])
         if grid.shape != freq.shape or not np.allclose(grid, freq):
             raise spread.RecordError(f"noise_{name}.txt is on another frequency grid")
@@ -275,9 +288,7 @@ def run(header, netlist, folder, samples=20):
 
     freq, densities = _noise_records(folder, header)
     gm1 = spread.by_node(nominal["ota1_gm"])
-    total, shares, block = spread.filter_noise(
-        freq, densities["ota1"], densities["opamp"], {name: densities[name] for name in OTA2_OUTPUTS},
-        {(a, b): densities[f"{a}_{b}"] for a, b in OTA2_PAIRS}, gm1)
+    total, shares, block = spread.filter_noise(freq, densities, gm1, nominal["copy_slope"])
 
     return {
         "dc_gain": spreads["dc_gain"],

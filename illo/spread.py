@@ -396,6 +396,19 @@ def input_psd(freq_hz, psd, cross=None, rates=None):
     return total
 
 
+def coherent_psd(freq_hz, weights, psd, rates=None):
+    """Input-referred current PSD of one voltage that drives a current weights[port] * v into every port.
+
+    vcm2 is such a voltage, since every OTA2 takes it as its reference.
+    """
+    freq_hz = np.asarray(freq_hz, dtype=float)
+    gains = referral(freq_hz, rates)
+    total = np.zeros(freq_hz.shape, dtype=complex)
+    for port, weight in weights.items():
+        total = total + weight * gains[:, PORTS.index(port)]
+    return np.abs(total) ** 2 * np.asarray(psd, dtype=float)
+
+
 def integrate_psd(freq_hz, psd):
     """Integral of a PSD over its grid, as power laws between points (as ngspice integrates .noise)."""
     freq_hz = np.asarray(freq_hz, dtype=float)
@@ -419,42 +432,50 @@ def integrate_psd(freq_hz, psd):
     return total
 
 
-def noise_budget(freq_hz, blocks, rates=None):
-    """In-band input noise: total rms and each block's share in A rms, and the largest block.
+def noise_budget(freq_hz, referred):
+    """Total in-band input noise and each block's share, in A rms, and the largest block.
 
-    blocks maps a name to (psd, cross) as input_psd takes them.
+    referred maps a block to its input-referred PSD on the grid freq_hz.
     """
     shares = {}
-    for name, (psd, cross) in blocks.items():
-        referred = input_psd(freq_hz, psd, cross, rates)
-        if np.any(referred < -1e-12 * np.max(np.abs(referred))):
-            raise RecordError(f"{name}: the referred noise PSD is negative, the cross spectra are not consistent")
-        shares[name] = math.sqrt(integrate_psd(freq_hz, np.clip(referred, 0.0, None)))
+    for name, psd in referred.items():
+        psd = np.asarray(psd, dtype=float)
+        if np.any(psd < -1e-9 * np.max(np.abs(psd))):
+            raise RecordError(f"{name}: the referred noise PSD is negative, its cross spectra are not consistent")
+        shares[name] = math.sqrt(integrate_psd(freq_hz, np.clip(psd, 0.0, None)))
     total = math.sqrt(sum(share**2 for share in shares.values()))
     return total, shares, largest(shares)
 
 
-def filter_noise(freq_hz, ota1, opamp, ota2, ota2_pairs, gm1, rates=None):
-    """Blocks of the whole filter from one OTA1 slice, one op-amp and one OTA2.
+def filter_noise(freq_hz, densities, gm1, copy_slope, rates=None):
+    """In-band input noise of the whole filter from one OTA1 slice, one op-amp, one OTA2 and vcm2.
 
-    ota1 is the slice's output current density (A/sqrt(Hz)), opamp the op-amp's input voltage
-    density (V/sqrt(Hz)), ota2 maps each output to its current density and ota2_pairs each pair of
-    outputs to the density of their sum. gm1 holds the OTA1 gm of nodes x1, x2, x3.
+    densities holds, in units a square root of hertz: ota1, the slice's output current; opamp, the
+    op-amp's input voltage; outp, outn1 and outn2, the OTA2 output currents; outp_outn1 and the other
+    pairs, the current of two outputs summed; vcm2, the voltage of the OTA2 reference. gm1 holds the
+    OTA1 gm of x1, x2 and x3, and copy_slope the OTA2 slopes of outp, outn1 and outn2.
     """
-    ota1 = np.asarray(ota1, dtype=float) ** 2
-    opamp = np.asarray(opamp, dtype=float) ** 2
-    own = {name: np.asarray(ota2[name], dtype=float) ** 2 for name in OUTPUTS}
-    cross = {}
-    for (first, second), density in ota2_pairs.items():
-        cross[first, second] = 0.5 * (np.asarray(density, dtype=float) ** 2 - own[first] - own[second])
+    def power(name):
+        return np.asarray(densities[name], dtype=float) ** 2
 
-    blocks = {}
+    own = {name: power(name) for name in OUTPUTS}
+    cross = {}
+    for first, second in ((a, b) for k, a in enumerate(OUTPUTS) for b in OUTPUTS[k + 1:]):
+        cross[first, second] = 0.5 * (power(f"{first}_{second}") - own[first] - own[second])
+
+    referred = {}
     for k, node in enumerate(NODES, start=1):
-        blocks[f"ota1_{k}"] = ({node: len(OTA1_SLICES[node]) * ota1}, {})
-        blocks[f"opamp_{k}"] = ({node: gm1[k - 1] ** 2 * opamp}, {})
+        referred[f"ota1_{k}"] = input_psd(freq_hz, {node: len(OTA1_SLICES[node]) * power("ota1")}, rates=rates)
+        referred[f"opamp_{k}"] = input_psd(freq_hz, {node: gm1[k - 1] ** 2 * power("opamp")}, rates=rates)
         ports = {output: port for source, output, port in COPIES if source == f"int{k}"}
         psd = {ports[output]: own[output] for output in ports}
         pairs = {(ports[first], ports[second]): value for (first, second), value in cross.items()
                  if first in ports and second in ports}
-        blocks[f"ota2_{k}"] = (psd, pairs)
-    return noise_budget(freq_hz, blocks, rates)
+        referred[f"ota2_{k}"] = input_psd(freq_hz, psd, pairs, rates)
+
+    # vcm2 is the inverting input of every OTA2
+    weights = dict.fromkeys(PORTS, 0.0)
+    for _, output, port in COPIES:
+        weights[port] -= copy_slope[OUTPUTS.index(output)]
+    referred["vcm2"] = coherent_psd(freq_hz, weights, power("vcm2"), rates)
+    return noise_budget(freq_hz, referred)

@@ -189,7 +189,8 @@ def test_referral_at_dc_is_one_to_one_and_two_at_the_output():
 
 def test_white_noise_at_node_one_gives_known_rms():
     density = 10e-12
-    total, shares, block = spread.noise_budget(FREQ, {"white": ({"x1": np.full(FREQ.size, density**2)}, {})})
+    referred = spread.input_psd(FREQ, {"x1": np.full(FREQ.size, density**2)})
+    total, shares, block = spread.noise_budget(FREQ, {"white": referred})
     assert total == pytest.approx(density * math.sqrt(250e3 - 10), rel=1e-9)
     assert block == "white"
 
@@ -201,8 +202,8 @@ def test_flicker_noise_integrates_as_a_logarithm():
 
 @pytest.mark.parametrize("first, second, name", [(1e-12, 3e-12, "b"), (3e-12, 1e-12, "a")])
 def test_noise_picks_the_largest_block_in_both_orders(first, second, name):
-    blocks = {"a": ({"x1": np.full(FREQ.size, first**2)}, {}),
-              "b": ({"x1": np.full(FREQ.size, second**2)}, {})}
+    blocks = {"a": spread.input_psd(FREQ, {"x1": np.full(FREQ.size, first**2)}),
+              "b": spread.input_psd(FREQ, {"x1": np.full(FREQ.size, second**2)})}
     total, shares, block = spread.noise_budget(FREQ, blocks)
     assert block == name
     assert total == pytest.approx(math.hypot(shares["a"], shares["b"]))
@@ -215,6 +216,31 @@ def test_state_noise_of_an_ota2_cancels_in_band():
     independent = spread.input_psd(FREQ, {"x2": psd, "x1": psd})
     assert correlated[0] < 1e-6 * independent[0]
     assert independent[0] == pytest.approx(2e-24, rel=1e-6)
+
+
+def test_vcm2_noise_cancels_at_dc_and_grows_in_band():
+    weights = dict.fromkeys(spread.PORTS, 0.0)
+    slopes = {"outp": GM, "outn1": -GM, "outn2": -GM}
+    for _, output, port in spread.COPIES:
+        weights[port] -= slopes[output]
+    psd = spread.coherent_psd(np.array([1.0, 25e3, 250e3]), weights, np.full(3, 1e-14))
+    assert psd[0] < 1e-8 * GM**2 * 1e-14
+    assert psd[2] > 100 * psd[1] > 0
+
+
+def test_filter_noise_names_the_largest_block():
+    white = np.ones(FREQ.size)
+    densities = {"ota1": 1e-12 * white, "opamp": 100e-9 * white, "vcm2": 0 * white,
+                 "outp": 1e-12 * white, "outn1": 1e-12 * white, "outn2": 1e-12 * white,
+                 "outp_outn1": math.sqrt(2) * 1e-12 * white, "outp_outn2": math.sqrt(2) * 1e-12 * white,
+                 "outn1_outn2": math.sqrt(2) * 1e-12 * white}
+    total, shares, block = spread.filter_noise(FREQ, densities, [GM, 2 * GM, GM], [GM, -GM, -GM])
+    assert block == "opamp_2"
+    assert shares["vcm2"] == 0.0
+    assert total == pytest.approx(math.sqrt(sum(share**2 for share in shares.values())))
+
+    # op-amp 2 drives x2, whose referral is 1 at DC, through 2 gm1
+    assert shares["opamp_2"] > 2 * 4e-12 * math.sqrt(250e3)
 
 
 # records
