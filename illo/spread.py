@@ -149,6 +149,8 @@ def copy_lines(v_op, currents, state):
     The slopes are chords between the points where outp has moved by -state and +state from its
     intercept, the range of the DC gain test.
     """
+    if len(currents) != len(OUTPUTS):
+        raise RecordError(f"ota2: {len(currents)} outputs, {len(OUTPUTS)} expected")
     v_op = np.asarray(v_op, dtype=float)
     slopes, intercepts = [], []
     for name, current in zip(OUTPUTS, currents):
