@@ -251,8 +251,12 @@ def _noise_records(folder, header):
     return freq, densities
 
 
-def run(header, netlist, folder, samples=20):
-    """Block runs at the header's corner, then the model's DC spread and in-band noise."""
+def run(header, netlist, folder, samples=20, rates=None):
+    """Block runs at the header's corner, then the model's DC spread and in-band noise.
+
+    rates are the integrator rates that refer the noise to the input, the ideal 250 kHz ladder's
+    unless given.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = os.path.abspath(header)
@@ -288,7 +292,7 @@ def run(header, netlist, folder, samples=20):
 
     freq, densities = _noise_records(folder, header)
     gm1 = spread.by_node(nominal["ota1_gm"])
-    total, shares, block = spread.filter_noise(freq, densities, gm1, nominal["copy_slope"])
+    total, shares, block = spread.filter_noise(freq, densities, gm1, nominal["copy_slope"], rates)
 
     return {
         "dc_gain": spreads["dc_gain"],
