@@ -21,8 +21,8 @@ OTA2_SPAN = 0.12
 OTA2_STEP = 0.02
 OTA2_STATE = 2.5e-6
 SERVO_GAIN = 100
-SERVO_CLOSED_F = 1e-15
-SERVO_OPEN_F = 1e6
+SERVO_CAP_CLOSED = 1e-15
+SERVO_CAP_OPEN = 1e6
 
 # OTA1 positions fed by the bias cell's tails, in filter order
 OTA1_TAILS = ("t1", "t2a", "t2b", "t3")
@@ -153,7 +153,7 @@ def backend_deck(header, netlist, seed=None, record="backend"):
         "vsweep ref vcm2 0",
         "eerror error 0 op ref 1",
         "rservo error held 1",
-        f"cservo held 0 {SERVO_CLOSED_F:g}",
+        f"cservo held 0 {SERVO_CAP_CLOSED:g}",
         f"eservo xs hold held 0 {-SERVO_GAIN}",
         "vin xa xs 0 ac 1",
         "xamp vdd 0 xa vcm op iop1 illo_opamp",
@@ -180,8 +180,8 @@ def backend_deck(header, netlist, seed=None, record="backend"):
         control += _noise(analyses[:-1])
 
         # The closed servo would refer vcm2's noise over the op-amp's gain to its input, so the
-        # op-amp's own noise is taken with the servo open above a few microhertz.
-        control.append(f"alter cservo = {SERVO_OPEN_F:g}")
+        # op-amp's own noise is taken with the servo open above a microhertz.
+        control.append(f"alter cservo = {SERVO_CAP_OPEN:g}")
         control += _noise(analyses[-1:], first=len(analyses) - 1)
     lines += control + [".endc", ".end"]
     return "\n".join(lines) + "\n"

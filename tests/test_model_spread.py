@@ -71,3 +71,11 @@ def test_failed_simulation_raises(tmp_path):
     netlist.write_text("* no cells\n")
     with pytest.raises(spice.SpiceError):
         model_spread.run(header, netlist, tmp_path / "run", samples=3)
+
+
+def test_opamp_noise_runs_last_with_the_servo_open():
+    lines = model_spread.backend_deck("corner.spice", "cells.spice").splitlines()
+    opened = card_index(lines, "alter cservo")
+    assert card_index(lines, "noise v(sense_outn1_outn2)") < opened < card_index(lines, "noise v(op) vin")
+    plots = [line.split()[1] for line in lines if line.startswith("setplot")]
+    assert plots == [f"noise{2 * k + 1}" for k in range(7)]
