@@ -20,6 +20,7 @@ OTA1_STEP = 0.005
 OTA2_SPAN = 0.12
 OTA2_STEP = 0.02
 OTA2_STATE = 2.5e-6
+SAMPLE_MARGIN = 1.1
 SERVO_GAIN = 100
 SERVO_CAP_CLOSED = 1e-15
 SERVO_CAP_OPEN = 1e6
@@ -139,7 +140,7 @@ def ota1_deck(header, netlist, seed=None, record="ota1"):
     return "\n".join(lines) + "\n"
 
 
-def backend_deck(header, netlist, seed=None, record="backend"):
+def backend_deck(header, netlist, seed=None, record="backend", span=OTA2_SPAN, step=OTA2_STEP):
     """Op-amp driving its OTA2 on DAC 1, as in integrator 1 without OTA1.
 
     An ideal servo of gain SERVO_GAIN moves the op-amp input until op sits at vcm2 plus the sweep,
@@ -163,7 +164,7 @@ def backend_deck(header, netlist, seed=None, record="backend"):
         "",
         ".control",
         "set num_threads=1",
-        f"dc vsweep {-OTA2_SPAN:g} {OTA2_SPAN:g} {OTA2_STEP:g}",
+        f"dc vsweep {-span:g} {span:g} {step:g}",
         "let vin_diff = v(xa) - v(vcm)",
         "let vout_diff = v(op) - v(vcm2)",
         f"wrdata {record}.txt vout_diff vin_diff " + " ".join(f"i(v{name})" for name in OTA2_OUTPUTS),
@@ -228,6 +229,18 @@ def _blocks(ota1, backend):
     }
 
 
+def _sample_span(path):
+    """Sweep of the mismatch samples: three points just past the nominal outp = +-OTA2_STATE.
+
+    ngspice in HSPICE compatibility, as sign-off runs it, starts every .dc point with gmin
+    stepping in this deck, so the samples take three points instead of the nominal run's grid.
+    """
+    _, v_out, _, outp, *_ = spread.read_wrdata(path, ["sweep", "v_out", "v_in"] + list(OTA2_OUTPUTS))
+    outp = outp - np.interp(0.0, v_out, outp)
+    edge = max(abs(np.interp(-OTA2_STATE, outp, v_out)), abs(np.interp(OTA2_STATE, outp, v_out)))
+    return math.ceil(1000 * SAMPLE_MARGIN * edge) / 1000
+
+
 def _temperature(header):
     found = re.findall(r"^\s*\.temp\s+(\S+)", Path(header).read_text(), re.IGNORECASE | re.MULTILINE)
     return float(found[-1]) if found else 27.0
@@ -272,10 +285,11 @@ def run(header, netlist, folder, samples=20, rates=None):
                          [_backend_row(_backend_record(folder / "backend_0.txt"))])
 
     # mismatch samples, seeds 1 to samples
+    span = _sample_span(folder / "backend_0.txt")
     ota1_rows, backend_rows = [], []
     for seed in range(1, samples + 1):
         spice.run(ota1_deck(header, netlist, seed, f"ota1_{seed}"), folder, f"ota1_{seed}")
-        spice.run(backend_deck(header, netlist, seed, f"backend_{seed}"), folder, f"backend_{seed}")
+        spice.run(backend_deck(header, netlist, seed, f"backend_{seed}", span, span), folder, f"backend_{seed}")
         ota1_rows.append(_ota1_row(_ota1_record(folder / f"ota1_{seed}.txt")))
         backend_rows.append(_backend_row(_backend_record(folder / f"backend_{seed}.txt")))
     spread.write_samples(folder / "ota1_samples.txt", OTA1_COLUMNS, ota1_rows)
