@@ -11,14 +11,16 @@ model against the transistors.
 import math
 import os
 import sys
-import time
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from illo import measure, model, spice, trim  # noqa: E402
+import model_spread  # noqa: E402
 import trim as trim_bench  # noqa: E402
+
+SPREAD_SAMPLES = 20
 
 TRIM_TEMP = trim_bench.TRIM_TEMP
 TRIM_VDD = trim_bench.TRIM_VDD
@@ -258,7 +260,7 @@ def show(name, value, digits=4):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
-    started = time.process_time()
+    started = os.times()
 
     # block runs
     blocks, outputs, drawn_blocks, drawn_outputs = {}, {}, {}, {}
@@ -321,7 +323,24 @@ def main():
     show("fc_model_khz", fc_model / 1e3)
     show("fc_transistors_khz", fc_transistors / 1e3)
     show("fc_error_pct", 100.0 * abs(fc_model / fc_transistors - 1.0), 3)
-    print(f"model: {time.process_time() - started:.0f} s of CPU in this process")
+
+    # spread over mismatch and in-band noise, referred through the ladder at code 13 as the noise bench runs
+    spread = model_spread.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                              os.path.join(folder, "spread"), SPREAD_SAMPLES,
+                              rates=[part_.rate for part_ in at_corner.parts(13)])
+    show("spread_dc_gain", spread["dc_gain"], 5)
+    show("gain_error_3sigma_pct", spread["gain_error_3sigma_pct"], 3)
+    show("offset_sigma_na", spread["offset_sigma_na"], 3)
+    show("offset_nominal_na", spread["offset_nominal_na"], 3)
+    for group, share in spread["offset_shares_na"].items():
+        show(f"offset_share_{group}_na", share, 3)
+    show("noise_rms_na", spread["noise_rms_na"], 3)
+    for block, share in spread["noise_shares_na"].items():
+        show(f"noise_share_{block}_na", share, 3)
+    print(f"model: the noise is set by {spread['noise_block']}, an estimate from .noise of the blocks")
+    ended = os.times()
+    spent = ended.children_user + ended.children_system - started.children_user - started.children_system
+    print(f"model: {spent:.0f} s of CPU in ngspice")
 
 
 if __name__ == "__main__":
