@@ -12,8 +12,9 @@ CROSSINGS := sf fs ss ff slow_hot fast_hot_low slow_passives_low fast_passives_h
 CROSSING_BENCHES := lag trim fullscale dcgain ac
 RUN ?= build/signoff/illo
 MONTECARLO ?= build/signoff/schematic.sim.dcgain/spec/dcgain
-# predicted offset sigma of the offset and DC gain budget, drawn over the Monte Carlo histogram
-OFFSET_SIGMA_NA ?= 685
+# the model's predicted offset sigma, drawn over the Monte Carlo histogram
+OFFSET_SIGMA_NA ?= $(shell sed -n 's/^offset_sigma_na = //p' $(RUN)/spec/model/tt/command.log 2>/dev/null)
+OFFSET_SIGMA_SOURCE ?= model bench at tt of the same run
 
 .PHONY: deps main test pytest signoff sim lag design plots datasheet layout crossings montecarlo
 
@@ -67,7 +68,7 @@ DATASHEET_CORNERS := tt,slow_cold,fast_hot
 datasheet: deps layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
 	test -f $(RUN)/spec/values.csv -a -n "$(RUN_COMMIT)"
-	test -d $(MONTECARLO) -a -n "$(MONTECARLO_COMMIT)"
+	test -d $(MONTECARLO) -a -n "$(MONTECARLO_COMMIT)" -a -n "$(OFFSET_SIGMA_NA)"
 	signoff sim benches/schematic.toml trim --corner $(DATASHEET_CORNERS) --samples 0 -j 3
 	signoff sim $(CONFIG) amplitude --corner $(DATASHEET_CORNERS) -j 3
 	signoff sim $(CONFIG) lagsweep --corner tt
@@ -78,7 +79,7 @@ datasheet: deps layout
 	$(PYTHON) doc/plots/amplitude.py doc/amplitude.png \
 		--run $(CONFIG) build/signoff/$(CONFIG_NAME).sim.amplitude/spec/amplitude $(HEAD_COMMIT)
 	$(PYTHON) doc/plots/offset.py doc/offset.png --run benches/schematic.toml $(MONTECARLO) $(MONTECARLO_COMMIT) \
-		--sigma $(OFFSET_SIGMA_NA) --source "offset budget"
+		--sigma $(OFFSET_SIGMA_NA) --source "$(OFFSET_SIGMA_SOURCE)"
 	$(PYTHON) doc/plots/lagsweep.py doc/excess_phase.png \
 		--run $(CONFIG) build/signoff/$(CONFIG_NAME).sim.lagsweep/spec/lagsweep $(HEAD_COMMIT)
 	$(PYTHON) doc/plots/table.py $(RUN) $(RUN_COMMIT) --config $(CONFIG) > build/main_table.rst

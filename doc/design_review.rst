@@ -220,7 +220,8 @@ decks of its own, which are not kept in the project. None of the four is fixed y
        the codes with gate-only replicas of the switched slices. A stability row for this loop comes
        with that change.
      - opamp_loop row (opamp_loop bench, double injection at the follower end of Cc in integrator 2 in
-       place): 10.1 to 21.3 degrees at the three corners in ``signoff sim``; open in signoff/pending
+       place): 10.1 to 21.3 degrees at the three corners in the whole sign-off run of commit bb32f2d; open
+       in signoff/pending
    * - 20
      - Extraction adds 0.2 to 0.6 degrees of lag to integrators 1 and 3 only, while the lead was set on
        the schematic. With the plan's sensitivities the worst spread costs 3.9% of trimmed cut-off

@@ -45,14 +45,16 @@ extracted from it (capacitance only), while integrator 2 stays schematic.
 
 ## Results
 
-The rows below come from the whole sign-off run of commit 551939c (`.ci/run` in a clean clone), at tt
-(1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and
-cap low). That run took 21 minutes of wall time and 1.64 hours of CPU time on 8 cores, with other
-simulations sharing the machine, and ended SIGNOFF OPEN for both configurations. Integrators 1 and 3 are
-the extracted layout (capacitance only) in every row, and integrator 2,
-the bias and the DACs are schematic with junction areas. signoff prints "on the schematic" for these rows
-because the filter as a whole is not drawn. Code 13 is used wherever a row does not trim, and the mismatch
-rows use 30 seeded samples at tt.
+The datasheet, doc/datasheet.rst, gives every row over the three corners with its plots, the pins and the
+trim procedure; doc/model.rst explains the model of errors and its agreement with the transistors.
+
+The rows below come from the whole sign-off run of commit bb32f2d (`signoff run signoff/illo.toml` in
+the project tree), at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, res and cap high) and fast_hot (ff,
+1.98 V, 85 C, res and cap low). It took 21 minutes of wall time and 2.1 hours of CPU time on 8 cores and
+ended SIGNOFF OPEN, with both planted faults caught. Integrators 1 and 3 are the extracted layout
+(capacitance only) in every row, and integrator 2, the bias and the DACs are schematic with junction
+areas. signoff prints "on the schematic" for these rows because the filter as a whole is not drawn. Code
+13 is used wherever a row does not trim, and the mismatch rows use 30 seeded samples at tt.
 
 | row | specification | tt | worst corner | status |
 |---|---|---|---|---|
@@ -65,6 +67,7 @@ rows use 30 seeded samples at tt.
 | startup | at most 100 us | 38.7 us | 51.6 us (slow_cold) | met |
 | trim_step | at most 4% | 3.25% | 3.65% (fast_hot) | met |
 | trim_spare_low, trim_spare_high | at least 1 code | 12, 19 | 6 (fast_hot), 13 (slow_cold) | met |
+| model_agreement | at most 3% | 0.15% | 1.27% (slow_cold) | met |
 | cutoff_drift (stretch) | at most 4% | 0.17% | 0.43% (slow_cold, 85 C) | met |
 | cutoff_trimmed | 230 to 270 kHz | 273.0 to 274.8 kHz | 274.8 kHz (tt, -20 C) | open |
 | trim_search | at most 1 code | 3 | 3 (every corner) | open |
@@ -72,7 +75,7 @@ rows use 30 seeded samples at tt.
 | offset | at most 200 nA (sigma) | 826 nA | | open |
 | stability_load | at least 60 degrees | 46.7 | 44.8 (fast_hot) | open |
 | full_scale (own row) | at most 2% | 23.3% | 26.2% (slow_cold) | open |
-| model_agreement | at most 3% | | | not built |
+| opamp_loop (own row) | at least 45 degrees | 12.1 to 17.9 | 10.1 (fast_hot, code 0) | open |
 | noise (stretch, an estimate) | at most 15 nA | 20.9 nA | 21.1 nA (slow_cold) | missed, gates nothing |
 
 The drawn integrator's own row, int_c_excess_phase (`signoff run signoff/illo_int_c.toml` in the same
@@ -113,15 +116,16 @@ and calls `make test`.
 |---|---|
 | cells/ | hand-written SPICE, one subcircuit a file: illo_slice, illo_opamp, illo_bias, illo_dac (typed out by cells/illo_dac.py), the integrators illo_int_c and illo_int_l, and the top illo |
 | benches/ | ngspice decks, one a row group, with their shared fixture; benches/cells/ holds the block testbenches, benches/schematic.toml the scratch configuration of the crossings and the long Monte Carlo run |
-| illo/ | the design script (ladder.py), measurements (measure.py), the trim procedure (trim.py) and the ngspice driver (spice.py) |
+| illo/ | the design script (ladder.py), the model of errors (model.py for the cut-off and trim, spread.py for the DC spread and noise), measurements (measure.py), the trim procedure (trim.py) and the ngspice driver (spice.py) |
 | layout/ | the Magic script that draws illo_int_c |
 | signoff/ | the sign-off configurations, the copies of the specification's limits and the pending list |
 | tests/ | pytest cases, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review table, the notes on design failures, the offset budget, the crossings and Monte Carlo records, and the layout plot (plot_layout.py) |
+| doc/ | the datasheet and its main table, the model, the design review table, the notes on design failures, the offset budget, the crossings and Monte Carlo records, and the plots with their scripts (plots/, plot_layout.py) |
 
 Other targets: `make sim BENCH=ac CORNER=slow_cold` runs one bench at one corner, `make lag` runs the
 excess-phase bench of the integrators, `make design` prints the ladder's design point, `make layout`
-builds the integrator's GDS and `make plots` draws its picture. Two long runs stay outside CI:
+builds the integrator's GDS and `make plots` draws its picture. `make datasheet` runs the datasheet's extra
+simulations and draws its plots and main table from a whole run (RUN, build/signoff/illo by default). Two long runs stay outside CI:
 `make crossings` runs the lag, trim, fullscale, dcgain and ac benches at the nine crossings on the
 schematic, and `make montecarlo` runs the dcgain bench over 300 seeded samples at tt. Their results are
 recorded in doc/crossings.rst and doc/montecarlo.rst.
