@@ -48,6 +48,17 @@ def integrator_rates(cutoff_hz, order=3):
     return 2 * np.pi * cutoff_hz / butterworth_prototype(order)
 
 
+def leapfrog_coupling(order):
+    """Node coupling of the leapfrog ladder: the two terminations and the +-1 links between neighbours."""
+    coupling = np.zeros((order, order))
+    coupling[0, 0] = 1.0
+    coupling[-1, -1] = 1.0
+    for k in range(order - 1):
+        coupling[k, k + 1] = 1.0
+        coupling[k + 1, k] = -1.0
+    return coupling
+
+
 def states(freq_hz, rates, lag_deg=None, lag_hz=TRIM_HZ):
     """Complex states x1..xn for 1 A in at each frequency.
 
@@ -64,13 +75,7 @@ def states(freq_hz, rates, lag_deg=None, lag_hz=TRIM_HZ):
     with np.errstate(divide="ignore"):
         poles = np.where(lag > 0, 2 * np.pi * lag_hz / np.tan(np.radians(lag)), np.inf)
 
-    # coupling of the leapfrog nodes
-    coupling = np.zeros((order, order))
-    coupling[0, 0] = 1.0
-    coupling[-1, -1] = 1.0
-    for k in range(order - 1):
-        coupling[k, k + 1] = 1.0
-        coupling[k + 1, k] = -1.0
+    coupling = leapfrog_coupling(order)
 
     s = 2j * np.pi * np.atleast_1d(np.asarray(freq_hz, dtype=float))
     rate_of_s = rates[None, :] / (1 + s[:, None] / poles[None, :])
@@ -84,12 +89,7 @@ def node_responses(freq_hz, rates):
     """Current transfer iout over a current injected into each integrator node, one column a node."""
     rates = np.asarray(rates, dtype=float)
     order = rates.size
-    coupling = np.zeros((order, order))
-    coupling[0, 0] = 1.0
-    coupling[-1, -1] = 1.0
-    for k in range(order - 1):
-        coupling[k, k + 1] = 1.0
-        coupling[k + 1, k] = -1.0
+    coupling = leapfrog_coupling(order)
 
     s = 2j * np.pi * np.atleast_1d(np.asarray(freq_hz, dtype=float))
     system = coupling[None, :, :] + np.einsum("f,kl->fkl", s, np.diag(1.0 / rates))
