@@ -1,12 +1,4 @@
-"""Model bench: block runs feed the model of errors, and the same corner's transistors are trimmed beside it.
-
-At the trim's condition (27 C, 1.8 V) and at the corner's own, one deck runs the blocks at all 32 codes:
-each integrator's OTA1, op-amp and OTA2 apart, biased from illo_bias and illo_dac. One session of the
-whole filter measures each integrator's excess phase in place at codes 0, 13 and 31 at both conditions,
-runs the tester's trim, and takes the -3 dB cut-off at the corner with the found code. The model predicts
-the code from its own phase at 250 kHz and its cut-off at the corner with that code; fc_error_pct is the
-model against the transistors.
-"""
+"""Model bench: the model of errors built from block runs, against the same corner's trimmed transistors."""
 
 import math
 import os
