@@ -23,7 +23,7 @@ Application
 
    buck inductor current --> sense --> iin [ILLO] iout --> ADC (node held at 0.6 to 1.2 V) --> control loop
                                              |  |
-                              chip PTAT 2 uA +  + trim[4:0] from fuses or pins, set on the tester at 27 C
+                              chip PTAT 2 uA +  + trim[4:0] on pins, set on the tester at 27 C
 
 The sense stage must sink or source the signal into iin, a node that ILLO holds near 1.0 V, with a source
 capacitance near 0.5 pF. The ADC input must hold iout between 0.6 and 1.2 V. Every figure below was taken
