@@ -16,7 +16,7 @@ MONTECARLO ?= build/signoff/schematic.sim.dcgain/spec/dcgain
 OFFSET_SIGMA_NA ?= $(shell sed -n 's/^offset_sigma_na = //p' $(RUN)/spec/model/tt/command.log 2>/dev/null)
 OFFSET_SIGMA_SOURCE ?= model bench at tt of the same run
 
-.PHONY: deps main test pytest signoff sim lag design plots datasheet layout crossings montecarlo
+.PHONY: deps main test pytest signoff sim lag design plots datasheet layout crossings montecarlo model-temperatures
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
@@ -97,6 +97,10 @@ crossings: deps
 	done; exit $$status
 
 # outside CI: offset and DC gain over 300 seeded samples at tt, on the schematic
+# outside CI: the model bench at each corner and at -20, 27 and 85 C, trim at 27 C in every run
+model-temperatures: deps layout
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --at temp=-20,27,85 -j $(JOBS)
+
 montecarlo: deps
 	@mkdir -p build/montecarlo
 	signoff sim benches/schematic.toml dcgain --corner tt --samples 300 -j $(JOBS) 2>&1 | tee build/montecarlo/dcgain.log

@@ -199,6 +199,9 @@ each block), against the transistors of the same whole run and the 300-sample ru
      - 20.3 nA
      - 20.3 nA
 
+At -20, 27 and 85 C at every corner the model chooses the found code too, and its trimmed cut-off lies
+within 0.07 to 1.76% of the transistors' (doc/model.rst).
+
 On the transistors the offset sigma is 826 nA over the 30 samples of the sign-off run and 755 nA over 300
 samples, and the DC gain error 3.22% and 3.43% (3 sigma), both at tt; the model's 779 nA and 3.21% lie
 between. The largest offset shares are the op-amp of integrator 2 (372 nA at tt, since its gm1 is twice the

@@ -108,6 +108,81 @@ search visited, so it chooses the same code. The row limit is 3%. The trimmed cu
 is itself above the specification's 270 kHz at tt and fast_hot, and the model predicts that too: it comes
 from the lag that the drawn wiring adds to integrators 1 and 3 (design review finding 20).
 
+At every temperature
+--------------------
+
+``make model-temperatures`` runs the same bench at the three corners with the corner's temperature set to -20,
+27 and 85 C in turn (the trim stays at 27 C and 1.8 V, and the cut-off is taken at the corner's supply).
+Its command (``signoff sim signoff/illo.toml model --corner tt,slow_cold,fast_hot --at temp=-20,27,85 -j 4``)
+was run once on commit cb57ef7, outside CI, and took 19 minutes on four workers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 14 20 20
+
+   * - corner
+     - temperature
+     - untrimmed, code 13 (model)
+     - code, predicted / found
+     - trimmed cut-off, model / transistors
+     - fc_error_pct
+   * - tt
+     - -20 C
+     - 259.0 kHz
+     - 15 / 15
+     - 270.4 / 270.2 kHz
+     - 0.07%
+   * - tt
+     - 27 C
+     - 259.4 kHz
+     - 15 / 15
+     - 270.9 / 270.5 kHz
+     - 0.15%
+   * - tt
+     - 85 C
+     - 259.0 kHz
+     - 15 / 15
+     - 270.7 / 270.1 kHz
+     - 0.23%
+   * - slow_cold
+     - -20 C
+     - 224.3 kHz
+     - 20 / 20
+     - 263.5 / 260.2 kHz
+     - 1.27%
+   * - slow_cold
+     - 27 C
+     - 225.5 kHz
+     - 20 / 20
+     - 264.9 / 261.5 kHz
+     - 1.31%
+   * - slow_cold
+     - 85 C
+     - 227.6 kHz
+     - 20 / 20
+     - 267.7 / 263.0 kHz
+     - 1.76%
+   * - fast_hot
+     - -20 C
+     - 300.8 kHz
+     - 9 / 9
+     - 273.0 / 272.0 kHz
+     - 0.37%
+   * - fast_hot
+     - 27 C
+     - 300.6 kHz
+     - 9 / 9
+     - 272.5 / 271.4 kHz
+     - 0.43%
+   * - fast_hot
+     - 85 C
+     - 300.1 kHz
+     - 9 / 9
+     - 271.8 / 270.5 kHz
+     - 0.48%
+
+The model reads high at slow_cold by 1.3 to 1.8%, which grows with temperature. It never chooses another code.
+
 Spread and noise
 ----------------
 

@@ -125,10 +125,11 @@ and calls `make test`.
 Other targets: `make sim BENCH=ac CORNER=slow_cold` runs one bench at one corner, `make lag` runs the
 excess-phase bench of the integrators, `make design` prints the ladder's design point, `make layout`
 builds the integrator's GDS and `make plots` draws its picture. `make datasheet` runs the datasheet's extra
-simulations and draws its plots and main table from a whole run (RUN, build/signoff/illo by default). Two long runs stay outside CI:
+simulations and draws its plots and main table from a whole run (RUN, build/signoff/illo by default). Long runs stay outside CI:
 `make crossings` runs the lag, trim, fullscale, dcgain and ac benches at the nine crossings on the
 schematic, and `make montecarlo` runs the dcgain bench over 300 seeded samples at tt. Their results are
-recorded in doc/crossings.rst and doc/montecarlo.rst.
+recorded in doc/crossings.rst and doc/montecarlo.rst. `make model-temperatures` runs the model bench at
+-20, 27 and 85 C at each corner, recorded in doc/model.rst.
 
 ## Ports
 
