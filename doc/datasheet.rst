@@ -146,9 +146,9 @@ The trim is a tester procedure in Python (illo/trim.py, run by benches/trim.py),
    lies nearer -135 degrees. The search measures at most 6 codes.
 5. Set the found code on the trim pins.
 
-The procedure stops with an error, and no code is written, when the record is garbled or holds a
+The procedure stops with an error, and no code is set, when the record is garbled or holds a
 non-number, the settling time is not inside the record, fewer than 5 whole periods remain, the pin current
-has no tone at 250 kHz (a tone at twice or half the frequency is caught here), iout has no tone, or any
+has no tone at 250 kHz (a tone at another frequency, such as twice it, is caught here), iout has no tone, or any
 phase lies outside -225 to -45 degrees, the range of a working third-order lowpass (a swapped sign or a
 broken part). tests/test_trim.py holds these cases.
 
@@ -203,8 +203,8 @@ At -20, 27 and 85 C at every corner the model chooses the found code too, and it
 within 0.07 to 1.76% of the transistors' (doc/model.rst).
 
 On the transistors the offset sigma is 826 nA over the 30 samples of the sign-off run and 755 nA over 300
-samples, and the DC gain error 3.22% and 3.43% (3 sigma), both at tt; the model's 779 nA and 3.21% lie
-between. The largest offset shares are the op-amp of integrator 2 (372 nA at tt, since its gm1 is twice the
+samples, and the DC gain error 3.22% and 3.43% (3 sigma), both at tt, where the model reads 779 nA and
+3.21%. The largest offset shares are the op-amp of integrator 2 (372 nA at tt, since its gm1 is twice the
 others'), then integrator 3's OTA2 copies and OTA1s. The noise estimate from .noise of the whole filter is
 20.6 to 21.1 nA; the model puts 13.9 nA of its 20.4 nA on the VCM2 follower that all three OTA2 share, and
 9.3 nA on the op-amp of integrator 2.
