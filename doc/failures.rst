@@ -203,7 +203,8 @@ them. The ladder built from the in-place transfers with the complex copy ratios 
 within 0.01 degrees, and with unit copy ratios 1.5 degrees high.
 
 Fix: integrators 1 and 3 now enter the model as the drawn integrator run whole with X driven, since its
-extracted op-amp cannot be run apart. Every copy's output conductance and capacitance is measured with
+extracted op-amp cannot be run apart. With that alone the same run read 5.0% (code 14 predicted, 15
+found), the copies' loads being still out. Every copy's output conductance and capacitance is measured with
 its drive quiet and loads the X node that it lands on, and the ADC's 1 kOhm and 2 pF are on the output.
 The same run then read 0.15% (code 15 found and predicted), and slow_cold and fast_hot 1.27% and 0.48%.
 
