@@ -30,9 +30,7 @@ def _header(temp, vdd):
 def _supply_and_bias(temp, vdd):
     return [*_header(temp, vdd),
             ".csparam supply={vdd}",
-            "vsupply vdd 0 {vdd}",
-            "biptat iptat 0 i = 2u*(temper+273.15)/300.15",
-            "riptat iptat 0 10meg",
+            f".include {os.path.join(ROOT, 'benches', 'power.inc')}",
             "xbias vdd 0 iptat vcm vcm2 vdump vcasp vcasn t1 t2a t2b t3 iop1 iop2 iop3 idac1 idac2 idac3 illo_bias",
             *[f"vb{bit} b{bit} 0 0" for bit in range(5)]]
 
@@ -165,26 +163,6 @@ def drawn_deck(temp, vdd, record):
     return "\n".join(lines + _code_loop(record, model.DRAWN_COLUMNS, body, (1, 3), drives)) + "\n"
 
 
-def filter_deck(temp, vdd):
-    """The whole filter with the probed upper level, for the lag and the trim in one session."""
-    bench = os.path.join(ROOT, "benches")
-    cells = os.path.join(ROOT, "cells")
-    with open(os.environ["SIGNOFF_NETLIST"]) as netlist:
-        levels = [name for name in trim_bench.upper_levels(netlist.read()) if name != "illo"]
-    return "\n".join([
-        "* ILLO model: the filter in place",
-        *_header(temp, vdd),
-        ".param code=0",
-        *[f".include {cells}/{name}.spice" for name in levels],
-        f".include {bench}/probed.inc",
-        f".include {bench}/power.inc",
-        f".include {bench}/fixture.inc",
-        "xdut vdd 0 iin iout iptat trim4 trim3 trim2 trim1 trim0 illo_probed",
-        f"isig 0 src dc 0 sin(0 2u {trim.TRIM_HZ:g}) ac 1",
-        ".end",
-    ]) + "\n"
-
-
 class Filter(trim_bench.Part):
     """The transistors of the whole filter on the tester, with ammeters at every copy."""
 
@@ -269,7 +247,8 @@ def main():
             drawn_outputs[(temp, vdd)] = model.read_outputs(os.path.join(folder, f"{name}_outputs.txt"), (1, 3))
 
     # the transistors: lags in place, trim, cut-off at the corner
-    with spice.Session(filter_deck(TRIM_TEMP, TRIM_VDD), folder, "filter") as session:
+    filter_deck = trim_bench.deck("* ILLO model: the filter in place", probed=True)
+    with spice.Session(filter_deck, folder, "filter") as session:
         session.command("option klu")
         part = Filter(session)
         lags = {condition: part.lags(*condition, os.path.join(folder, "lags_{:g}_{:g}.txt".format(*condition)))

@@ -54,9 +54,7 @@ def _common(header, netlist, seed):
     lines += [
         f".include {netlist}",
         "",
-        "vsupply vdd 0 {vdd}",
-        "biptat iptat 0 i = 2u*(temper+273.15)/300.15",
-        "riptat iptat 0 10meg",
+        f".include {os.path.join(ROOT, 'benches', 'power.inc')}",
         "xbias vdd 0 iptat vcm vcm2 vdump vcasp vcasn t1 t2a t2b t3 iop1 iop2 iop3 idac1 idac2 idac3 illo_bias",
         "",
         "* X nodes follow vcm, as the op-amps hold them in the filter",

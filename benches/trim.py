@@ -34,22 +34,27 @@ def upper_levels(netlist_text):
             {d.lower() for d in defined}]
 
 
-def deck():
+def deck(title="* ILLO trim bench", probed=False):
+    """The filter on the tester at 27 C and 1.8 V; probed puts the copy with ammeters at every copy in place."""
     bench = os.path.join(ROOT, "benches")
     cells = os.path.join(ROOT, "cells")
     with open(os.environ["SIGNOFF_NETLIST"]) as netlist:
         levels = upper_levels(netlist.read())
+    top = "illo_probed" if probed else "illo"
+    if probed:
+        levels = [name for name in levels if name != "illo"]
     return "\n".join([
-        "* ILLO trim bench",
+        title,
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".temp {TRIM_TEMP:g}",
         f".param vdd={TRIM_VDD:g}",
         ".param code=0",
         *[f".include {cells}/{name}.spice" for name in levels],
+        *([f".include {bench}/probed.inc"] if probed else []),
         f".include {bench}/power.inc",
         f".include {bench}/fixture.inc",
-        "xdut vdd 0 iin iout iptat trim4 trim3 trim2 trim1 trim0 illo",
+        f"xdut vdd 0 iin iout iptat trim4 trim3 trim2 trim1 trim0 {top}",
         f"isig 0 src dc 0 sin(0 2u {trim.TRIM_HZ:g}) ac 1",
         ".end",
     ]) + "\n"
