@@ -93,6 +93,12 @@ because the analysis opens a new plot, so thresholds for ``meas`` are copied int
 In the op-amp testbench the OTA2 outputs were first tied to VCM, whose follower then carried their current
 and moved by 6 mV. The outputs are now held by a copy of VCM2.
 
+In the model's block decks a linear ac sweep of two points (``ac lin 2 0.1 250k``) gave one data row, so
+every indexed vector failed. The decks sweep three points, 0.1 Hz, 250 kHz and twice it. signoff runs
+ngspice in HSPICE compatibility, where every point of a .dc in the op-amp's spread deck started with gmin
+stepping and tripled its time, so the mismatch samples sweep three points only. The kit keeps the first
+``.option seed`` of a deck and the header brings its own, so a sample deck puts its seed ahead of the header.
+
 A voltage drive alone misread the OTA1 loop
 -------------------------------------------
 
@@ -207,6 +213,17 @@ extracted op-amp cannot be run apart. With that alone the same run read 5.0% (co
 found), the copies' loads being still out. Every copy's output conductance and capacitance is measured with
 its drive quiet and loads the X node that it lands on, and the ADC's 1 kOhm and 2 pF are on the output.
 The same run then read 0.15% (code 15 found and predicted), and slow_cold and fast_hot 1.27% and 0.48%.
+
+The op-amp's own Miller loop has little margin
+----------------------------------------------
+
+The opamp_loop bench (double injection at the follower end of Cc, in integrator 2 in place) reads 10.1 to
+21.3 degrees at the three corners in the whole sign-off run of commit bb32f2d, against 45 degrees, with
+crossovers of 24 to 32 MHz. With the follower inside the Miller loop, the loop's second node is light, so the
+loop crosses far above the follower's pole. On a scratch copy at tt, 1 pF from that node to vss gave 55 to 60
+degrees and doubling Cc lowered the margin by 0.5 degrees, since Cc is the feedback element of this loop.
+Fix, not made: return Cc to the second stage, with gate-only replicas holding the load over the codes
+(design review finding 19). The row stays open in signoff/pending.
 
 Attempts on the rows that stay open
 -----------------------------------

@@ -56,7 +56,7 @@ The drawn integrator enters as one block because its extracted op-amp cannot be 
 built integrators 1 and 3 from the schematic op-amp and missed their A_G B by 4% (doc/failures.rst).
 A code is built from code 0 and the five bits alone, since each bit switches its own OTA2 slice and the
 gate-only load that it leaves; the bench prints how far the bit sum lies from the measured code 31
-(superposition_error_pct, 0.03% at tt).
+(superposition_error_pct, 0.03% at tt in the whole sign-off run of commit bb32f2d).
 
 The bench runs the blocks at the trim's condition (27 C, 1.8 V) and at the corner's own. The model then
 runs the tester's search on its own phase at 250 kHz to predict the code, and takes its -3 dB cut-off at
