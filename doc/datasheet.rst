@@ -80,55 +80,59 @@ are schematic with junction areas and estimated wire loads.
 Electrical characteristics
 --------------------------
 
-The table comes from the whole sign-off run of commit bb32f2d (``signoff run signoff/illo.toml``, read
-from its spec/values.csv and spec/table.md by doc/plots/table.py), at tt (1.8 V, 27 C), slow_cold (ss,
-1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low). Every row ran with
-integrators 1 and 3 extracted from the drawn illo_int_c (capacitance only) and the rest from schematics,
-which the last column marks; signoff's own status says "on the schematic" because the filter as a whole is
-not drawn. The rows that do not trim run at code 13. The mismatch rows (offset, dc_gain_mismatch) are 30
-seeded samples at tt. noise and cutoff_drift are stretch rows, and full_scale and opamp_loop are the
-project's own. The drawn integrator's own row, int_c_excess_phase, is in the same run of
-signoff/illo_int_c.toml: -0.09 to -1.05 degrees against 0.25 degrees either way.
+The table gives the figures of the sign-off run inside ``.ci/run`` on a clean clone of commit 933c7ac
+(the slice of commit f04ae33 and the op-amp of commit e0a5f9b), as the README quotes them, at tt (1.8 V,
+27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
+Every row ran with integrators 1 and 3 extracted from the drawn illo_int_c (capacitance only) and the rest
+from schematics. signoff's own status says "on the schematic" because the filter as a whole is not drawn.
+The rows that do not trim run at code 13. The mismatch rows (offset, dc_gain_mismatch) are 30 seeded
+samples at tt. noise and cutoff_drift are stretch rows, and full_scale, opamp_loop, output_compliance and
+systematic_offset are the project's own. The trim bench reads cutoff_drift at 1.8 V only, so that row is
+met at 1.8 V and fails at 1.62 V and 85 C on the slow corner. The drawn integrator's own row,
+int_c_excess_phase (``signoff sim signoff/illo_int_c.toml int_c`` at the three corners on commit e0a5f9b,
+the op-amp of commit 933c7ac), reads -0.45 to +0.44 degrees against 0.25 degrees either way.
 
 .. include:: main_table.rst
 
 Typical curves
 --------------
 
-Each plot names its run in its caption. "Schematic" is benches/schematic.toml, every cell from its
-schematic; "extracted" is signoff/illo.toml, integrators 1 and 3 extracted from the drawn illo_int_c.
+Each plot names its runs below its axes. "Schematic" is benches/schematic.toml, every cell from its
+schematic; "extracted" is signoff/illo.toml, integrators 1 and 3 extracted from the drawn illo_int_c. Every
+plot shows the circuit before the slice and op-amp redesign (runs of commits bb32f2d, eaf9075 and b7d3d13),
+and none was drawn again since, so their figures differ from the table above.
 
 .. image:: response.png
    :alt: trimmed magnitude and phase at tt, slow_cold and fast_hot, schematic and extracted
 
 Magnitude and phase after the trim at tt, slow_cold and fast_hot, each at the corner's own temperature and
-supply. The extracted filter trims 2 codes higher than the schematic at each corner and lands 12 to 17 kHz
-higher (270.5, 260.2 and 270.5 kHz against 255.5, 248.3 and 253.7 kHz), because the drawn wiring lags
-integrators 1 and 3.
+supply, on the circuit before the slice and op-amp redesign.
 
 .. image:: trim_law.png
    :alt: cut-off against trim code at three corners
 
-The trim law: -3 dB cut-off against code at the three corners (extracted). Each step is at most 4% of the
-cut-off, and the range covers the spread of the corners with codes to spare at both ends.
+The trim law: -3 dB cut-off against code at the three corners (extracted), on the circuit before the slice
+and op-amp redesign.
 
 .. image:: amplitude.png
    :alt: gain change against amplitude at 50 kHz and 250 kHz
 
-Gain change against input amplitude at 50 kHz and 250 kHz, code 13 (extracted). At 50 kHz the gain holds
-within 0.02% up to 10 uA; at 250 kHz it falls by 10 to 26% at 10 uA, which is the full_scale row's miss.
+Gain change against input amplitude at 50 kHz and 250 kHz, code 13 (extracted), on the circuit before the
+slice and op-amp redesign. The full_scale row of the table gives the present circuit at 250 kHz.
 
 .. image:: offset.png
    :alt: offset histogram from the 300-sample Monte Carlo run
 
 Input-referred offset over 300 seeded mismatch samples at tt (schematic), with the normal curve of the
-model's predicted sigma and the specification's 200 nA.
+model's predicted sigma and the specification's 200 nA, on the circuit before the slice and op-amp
+redesign.
 
 .. image:: excess_phase.png
    :alt: excess phase of each integrator against frequency
 
-Excess phase of each integrator in place against frequency at tt, code 13 (extracted). The trim's
-sensitivity is 1.05% of cut-off a degree in integrator 1 or 3 and 1.85% in integrator 2.
+Excess phase of each integrator in place against frequency at tt, code 13 (extracted), on the circuit
+before the slice and op-amp redesign. The trim's sensitivity is 1.05% of cut-off a degree in integrator 1
+or 3 and 1.85% in integrator 2.
 
 Trim procedure
 --------------
@@ -158,56 +162,14 @@ Model
 illo/model.py predicts the trim and the spread from block runs at each corner, as doc/model.rst explains.
 Its figures are the model's, and none of them stands in for a transistor row.
 
-The cut-off figures come from the whole sign-off run of commit bb32f2d. The spread and noise figures come
-from ``signoff sim signoff/illo.toml model`` at the three corners on commit eaf9075 (20 seeded samples of
-each block), against the transistors of the same whole run and the 300-sample run of doc/montecarlo.rst.
+In the sign-off run of commit 933c7ac the model's trimmed cut-off agrees with the transistors' within
+0.63% at tt and 1.31% at slow_cold, the worst of the three corners (model_agreement). The model's code
+choices, spread and noise were last recorded on the circuit before the slice and op-amp redesign
+(doc/model.rst), so they are not quoted here.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - figure
-     - tt
-     - slow_cold
-     - fast_hot
-   * - trimmed cut-off, model / transistors (kHz)
-     - 270.9 / 270.5
-     - 263.5 / 260.2
-     - 271.8 / 270.5
-   * - model_agreement, fc_error_pct
-     - 0.15%
-     - 1.27%
-     - 0.48%
-   * - predicted code / found code
-     - 15 / 15
-     - 20 / 20
-     - 9 / 9
-   * - untrimmed cut-off at code 13 (model)
-     - 259.4 kHz
-     - 224.3 kHz
-     - 300.1 kHz
-   * - offset sigma (model)
-     - 779 nA
-     - 830 nA
-     - 733 nA
-   * - DC gain error, 3 sigma (model)
-     - 3.21%
-     - 4.28%
-     - 2.31%
-   * - in-band input noise (model, from .noise of the blocks)
-     - 20.4 nA
-     - 20.3 nA
-     - 20.3 nA
-
-At -20, 27 and 85 C at every corner the model chooses the found code too, and its trimmed cut-off lies
-within 0.07 to 1.76% of the transistors' (doc/model.rst).
-
-On the transistors the offset sigma is 826 nA over the 30 samples of the sign-off run and 755 nA over 300
-samples, and the DC gain error 3.22% and 3.43% (3 sigma), both at tt, where the model reads 779 nA and
-3.21%. The largest offset shares are the op-amp of integrator 2 (372 nA at tt, since its gm1 is twice the
-others'), then integrator 3's OTA2 copies and OTA1s. The noise estimate from .noise of the whole filter is
-20.6 to 21.1 nA; the model puts 13.9 nA of its 20.4 nA on the VCM2 follower that all three OTA2 share, and
-9.3 nA on the op-amp of integrator 2.
+On the transistors the same run reads an offset sigma of 774 nA and a DC gain error of 2.88% (3 sigma)
+over its 30 samples at tt. Its noise estimate from .noise of the whole filter is 14.3 nA at tt and 14.7 nA
+at fast_hot.
 
 What is not met
 ---------------
@@ -217,9 +179,6 @@ These items of signoff/pending are open, with their best figures and reasons, as
 .. include:: ../signoff/pending
    :literal:
 
-The crossings that the three corners leave out were run on the schematic by ``make crossings`` on the
-circuits of commit b7d3d13 (doc/crossings.rst). Full scale misses at every crossing (19 to 29% at code 0),
-the net excess phase exceeds 0.25 degrees at most of them (up to 0.52 degrees), and the trim lands two
-codes high at fs. The trimmed cut-off stays within 248.5 to 262.7 kHz, the DC gain within 0.4995 to
-0.4999, and the attenuation at 2 MHz at least 40.1 dB. The 300-sample Monte Carlo run of the same
-circuits (doc/montecarlo.rst) gives an offset sigma of 755 nA and a DC gain error of 3.43% (3 sigma).
+The crossings that the three corners leave out (``make crossings``) and the 300-sample Monte Carlo run
+(``make montecarlo``) were last run on the circuits of commit b7d3d13, before the slice and op-amp
+redesign (doc/crossings.rst and doc/montecarlo.rst), so their figures are not quoted here.

@@ -366,7 +366,8 @@ integrators 1 and 3 extracted unless the schematic is named.
      - commit 7b9d251, which differs from 03b306f only in the oi resistor (20 against 22 kOhm)
    * - 25
      - cutoff_trimmed, cutoff_drift
-     - 244.0 to 268.3 kHz over the three corners at -20, 27 and 85 C, met; drift at most 2.76%
+     - 244.0 to 268.3 kHz over the three corners at -20, 27 and 85 C, met; cutoff_drift at most 2.76%
+       at 1.8 V, met there, and failing at 1.62 V and 85 C on the slow corner
      - ``signoff sim signoff/illo.toml trim --corner CORNER --at temp=-20,27,85`` on commit 03b306f
    * - 26
      - full_scale at slow_cold

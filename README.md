@@ -77,7 +77,7 @@ wherever a row does not trim, and the mismatch rows use 30 seeded samples at tt.
 | model_agreement | at most 3% | 0.63% | 1.31% (slow_cold) | met |
 | opamp_loop (own row) | at least 45 degrees | 95.4 to 97.5 | 93.0 (slow_cold, code 31) | met |
 | output_compliance (own row) | 0.485 to 0.515 | 0.4997 to 0.5000 | 0.4994 (fast_hot, 0.6 V) | met |
-| cutoff_drift (stretch) | at most 4% | 2.76% | 2.76% (tt, -20 C) | met |
+| cutoff_drift (stretch) | at most 4% | 2.76% | 2.76% (tt, -20 C) | met at 1.8 V, where the trim bench reads it; fails at 1.62 V and 85 C on the slow corner |
 | noise (stretch, an estimate) | at most 15 nA | 14.3 nA | 14.7 nA (fast_hot) | met |
 | offset | at most 200 nA (sigma) | 774 nA | | open |
 | full_scale (own row) | at most 2% | 0.83% | 22.5% (slow_cold, code 0) | open |
