@@ -16,7 +16,7 @@ MONTECARLO ?= build/signoff/schematic.sim.dcgain/spec/dcgain
 OFFSET_SIGMA_NA ?= $(shell sed -n 's/^offset_sigma_na = //p' $(RUN)/spec/model/tt/command.log 2>/dev/null)
 OFFSET_SIGMA_SOURCE ?= model bench at tt of the same run
 
-.PHONY: deps main test pytest signoff sim lag design plots datasheet layout crossings montecarlo model-temperatures
+.PHONY: deps main test pytest signoff sim lag design plots datasheet layout crossings montecarlo montecarlo-cold model-temperatures
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
@@ -104,6 +104,13 @@ model-temperatures: deps layout
 montecarlo: deps
 	@mkdir -p build/montecarlo
 	signoff sim benches/schematic.toml dcgain --corner tt --samples 300 -j $(JOBS) 2>&1 | tee build/montecarlo/dcgain.log
+
+# outside CI: the same 300 samples at tt, 1.62 V and -20 C, where the PTAT tails are lowest
+montecarlo-cold: deps
+	@mkdir -p build/montecarlo
+	@status=0; signoff sim benches/schematic.toml dcgain --corner tt --samples 300 --at vdd=1.62 --at temp=-20 \
+		-j $(JOBS) --out build/signoff/schematic.montecarlo_cold > build/montecarlo/dcgain_cold.log 2>&1 || status=$$?; \
+	grep -E '^row (dc_gain_mismatch|offset)|^dcgain' build/montecarlo/dcgain_cold.log; exit $$status
 
 # Magic exits 0 even when the script fails, so the GDS is removed first and checked after.
 layout:
