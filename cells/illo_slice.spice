@@ -25,43 +25,45 @@ xfb_cas nb vcasf db vdd sky130_fd_pr__pfet_01v8_lvt w={units*0.42} l=1 ad={0.29*
 
 * nmos mirror a
 * Narrow and long, so a 45-unit device runs at gm/Id 9.9 (176 mV Vdsat) instead of the 20 that the
-* minimum width gives. The area is what OTA1's margin allows with the X capacitor at W 1.0 a unit.
-* Small slices keep the minimum width.
-xna_diode na_s na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0775*units)} l=3.1 ad={0.29*max(0.42,0.0775*units)} as={0.29*max(0.42,0.0775*units)} pd={2*(max(0.42,0.0775*units)+0.58)} ps={2*(max(0.42,0.0775*units)+0.58)}
+* minimum width gives. The area sets the spread of the DC gain, which is widest at -20 C, where the PTAT
+* tails run at 0.84 of their 27 C value. OTA1 has the same mirrors, so the slower poles still cancel in
+* the integrator and cost OTA1's margin only about 3 degrees. Small slices keep the minimum width.
+xna_diode na_s na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.098*units)} l=3.92 ad={0.29*max(0.42,0.098*units)} as={0.29*max(0.42,0.098*units)} pd={2*(max(0.42,0.098*units)+0.58)} ps={2*(max(0.42,0.098*units)+0.58)}
 xna_diode_cas na vcasn na_s vss sky130_fd_pr__nfet_01v8 w={units*1.68} l=2 ad={0.29*units*1.68} as={0.29*units*1.68} pd={2*(units*1.68+0.58)} ps={2*(units*1.68+0.58)}
-xna_outp na_outp_s na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0775*units)} l=3.1 ad={0.29*max(0.42,0.0775*units)} as={0.29*max(0.42,0.0775*units)} pd={2*(max(0.42,0.0775*units)+0.58)} ps={2*(max(0.42,0.0775*units)+0.58)}
+xna_outp na_outp_s na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.098*units)} l=3.92 ad={0.29*max(0.42,0.098*units)} as={0.29*max(0.42,0.098*units)} pd={2*(max(0.42,0.098*units)+0.58)} ps={2*(max(0.42,0.098*units)+0.58)}
 xna_outp_cas outp vcasn na_outp_s vss sky130_fd_pr__nfet_01v8 w={units*1.68} l=2 ad={0.29*units*1.68} as={0.29*units*1.68} pd={2*(units*1.68+0.58)} ps={2*(units*1.68+0.58)}
-xna_feed na_feed_s na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0775*units)} l=3.1 ad={0.29*max(0.42,0.0775*units)} as={0.29*max(0.42,0.0775*units)} pd={2*(max(0.42,0.0775*units)+0.58)} ps={2*(max(0.42,0.0775*units)+0.58)}
+xna_feed na_feed_s na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.098*units)} l=3.92 ad={0.29*max(0.42,0.098*units)} as={0.29*max(0.42,0.098*units)} pd={2*(max(0.42,0.098*units)+0.58)} ps={2*(max(0.42,0.098*units)+0.58)}
 xna_feed_cas pa vcasn na_feed_s vss sky130_fd_pr__nfet_01v8 w={units*1.68} l=2 ad={0.29*units*1.68} as={0.29*units*1.68} pd={2*(units*1.68+0.58)} ps={2*(units*1.68+0.58)}
 * The dummy sits at 0.8 of the width, because a gate with no channel current carries 1.22 to 1.26 times
 * the capacitance of a saturated one. The 1-unit slice keeps the minimum width.
-xna_dummy vss na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.062*units)} l=3.1 ad={0.29*max(0.42,0.062*units)} as={0.29*max(0.42,0.062*units)} pd={2*(max(0.42,0.062*units)+0.58)} ps={2*(max(0.42,0.062*units)+0.58)}
+xna_dummy vss na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0784*units)} l=3.92 ad={0.29*max(0.42,0.0784*units)} as={0.29*max(0.42,0.0784*units)} pd={2*(max(0.42,0.0784*units)+0.58)} ps={2*(max(0.42,0.0784*units)+0.58)}
 
 * nmos mirror b
-xnb_diode nb_s nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0775*units)} l=3.1 ad={0.29*max(0.42,0.0775*units)} as={0.29*max(0.42,0.0775*units)} pd={2*(max(0.42,0.0775*units)+0.58)} ps={2*(max(0.42,0.0775*units)+0.58)}
+xnb_diode nb_s nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.098*units)} l=3.92 ad={0.29*max(0.42,0.098*units)} as={0.29*max(0.42,0.098*units)} pd={2*(max(0.42,0.098*units)+0.58)} ps={2*(max(0.42,0.098*units)+0.58)}
 xnb_diode_cas nb vcasn nb_s vss sky130_fd_pr__nfet_01v8 w={units*1.68} l=2 ad={0.29*units*1.68} as={0.29*units*1.68} pd={2*(units*1.68+0.58)} ps={2*(units*1.68+0.58)}
-xnb_outn1 nb_outn1_s nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0775*units)} l=3.1 ad={0.29*max(0.42,0.0775*units)} as={0.29*max(0.42,0.0775*units)} pd={2*(max(0.42,0.0775*units)+0.58)} ps={2*(max(0.42,0.0775*units)+0.58)}
+xnb_outn1 nb_outn1_s nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.098*units)} l=3.92 ad={0.29*max(0.42,0.098*units)} as={0.29*max(0.42,0.098*units)} pd={2*(max(0.42,0.098*units)+0.58)} ps={2*(max(0.42,0.098*units)+0.58)}
 xnb_outn1_cas outn1 vcasn nb_outn1_s vss sky130_fd_pr__nfet_01v8 w={units*1.68} l=2 ad={0.29*units*1.68} as={0.29*units*1.68} pd={2*(units*1.68+0.58)} ps={2*(units*1.68+0.58)}
-xnb_outn2 nb_outn2_s nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0775*units)} l=3.1 ad={0.29*max(0.42,0.0775*units)} as={0.29*max(0.42,0.0775*units)} pd={2*(max(0.42,0.0775*units)+0.58)} ps={2*(max(0.42,0.0775*units)+0.58)}
+xnb_outn2 nb_outn2_s nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.098*units)} l=3.92 ad={0.29*max(0.42,0.098*units)} as={0.29*max(0.42,0.098*units)} pd={2*(max(0.42,0.098*units)+0.58)} ps={2*(max(0.42,0.098*units)+0.58)}
 xnb_outn2_cas outn2 vcasn nb_outn2_s vss sky130_fd_pr__nfet_01v8 w={units*1.68} l=2 ad={0.29*units*1.68} as={0.29*units*1.68} pd={2*(units*1.68+0.58)} ps={2*(units*1.68+0.58)}
-xnb_feed nb_feed_s nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0775*units)} l=3.1 ad={0.29*max(0.42,0.0775*units)} as={0.29*max(0.42,0.0775*units)} pd={2*(max(0.42,0.0775*units)+0.58)} ps={2*(max(0.42,0.0775*units)+0.58)}
+xnb_feed nb_feed_s nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.098*units)} l=3.92 ad={0.29*max(0.42,0.098*units)} as={0.29*max(0.42,0.098*units)} pd={2*(max(0.42,0.098*units)+0.58)} ps={2*(max(0.42,0.098*units)+0.58)}
 xnb_feed_cas pb vcasn nb_feed_s vss sky130_fd_pr__nfet_01v8 w={units*1.68} l=2 ad={0.29*units*1.68} as={0.29*units*1.68} pd={2*(units*1.68+0.58)} ps={2*(units*1.68+0.58)}
 
 * pmos mirror a, sign inversion for the negative outputs
-* Regular pfet mirror devices under lvt cascodes: A_VT 5.86 against 10.89 mV um. At gm/Id 7.1 the
-* diode sits 1.26 V below vdd at tt, and a lower level would squeeze the nmos feed cascode at slow_cold.
-xpa_diode pa_s pa vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.116*units)} l=2.5 ad={0.29*max(0.42,0.116*units)} as={0.29*max(0.42,0.116*units)} pd={2*(max(0.42,0.116*units)+0.58)} ps={2*(max(0.42,0.116*units)+0.58)}
+* Regular pfet mirror devices under lvt cascodes: A_VT 5.86 against 10.89 mV um. At gm/Id 7.5 the
+* diode sits 1.28 V below vdd at tt, and a lower level would squeeze the nmos feed cascode at slow_cold.
+* At L 3.16 the W/L is 9% wider than at L 2.5, which keeps that level.
+xpa_diode pa_s pa vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.16*units)} l=3.16 ad={0.29*max(0.42,0.16*units)} as={0.29*max(0.42,0.16*units)} pd={2*(max(0.42,0.16*units)+0.58)} ps={2*(max(0.42,0.16*units)+0.58)}
 xpa_diode_cas pa vcasp pa_s vdd sky130_fd_pr__pfet_01v8_lvt w={units*3.36} l=2 ad={0.29*units*3.36} as={0.29*units*3.36} pd={2*(units*3.36+0.58)} ps={2*(units*3.36+0.58)}
-xpa_outn1 pa_outn1_s pa vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.116*units)} l=2.5 ad={0.29*max(0.42,0.116*units)} as={0.29*max(0.42,0.116*units)} pd={2*(max(0.42,0.116*units)+0.58)} ps={2*(max(0.42,0.116*units)+0.58)}
+xpa_outn1 pa_outn1_s pa vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.16*units)} l=3.16 ad={0.29*max(0.42,0.16*units)} as={0.29*max(0.42,0.16*units)} pd={2*(max(0.42,0.16*units)+0.58)} ps={2*(max(0.42,0.16*units)+0.58)}
 xpa_outn1_cas outn1 vcasp pa_outn1_s vdd sky130_fd_pr__pfet_01v8_lvt w={units*3.36} l=2 ad={0.29*units*3.36} as={0.29*units*3.36} pd={2*(units*3.36+0.58)} ps={2*(units*3.36+0.58)}
-xpa_outn2 pa_outn2_s pa vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.116*units)} l=2.5 ad={0.29*max(0.42,0.116*units)} as={0.29*max(0.42,0.116*units)} pd={2*(max(0.42,0.116*units)+0.58)} ps={2*(max(0.42,0.116*units)+0.58)}
+xpa_outn2 pa_outn2_s pa vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.16*units)} l=3.16 ad={0.29*max(0.42,0.16*units)} as={0.29*max(0.42,0.16*units)} pd={2*(max(0.42,0.16*units)+0.58)} ps={2*(max(0.42,0.16*units)+0.58)}
 xpa_outn2_cas outn2 vcasp pa_outn2_s vdd sky130_fd_pr__pfet_01v8_lvt w={units*3.36} l=2 ad={0.29*units*3.36} as={0.29*units*3.36} pd={2*(units*3.36+0.58)} ps={2*(units*3.36+0.58)}
 
 * pmos mirror b, sign inversion for the positive output
-xpb_diode pb_s pb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.116*units)} l=2.5 ad={0.29*max(0.42,0.116*units)} as={0.29*max(0.42,0.116*units)} pd={2*(max(0.42,0.116*units)+0.58)} ps={2*(max(0.42,0.116*units)+0.58)}
+xpb_diode pb_s pb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.16*units)} l=3.16 ad={0.29*max(0.42,0.16*units)} as={0.29*max(0.42,0.16*units)} pd={2*(max(0.42,0.16*units)+0.58)} ps={2*(max(0.42,0.16*units)+0.58)}
 xpb_diode_cas pb vcasp pb_s vdd sky130_fd_pr__pfet_01v8_lvt w={units*3.36} l=2 ad={0.29*units*3.36} as={0.29*units*3.36} pd={2*(units*3.36+0.58)} ps={2*(units*3.36+0.58)}
-xpb_outp pb_outp_s pb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.116*units)} l=2.5 ad={0.29*max(0.42,0.116*units)} as={0.29*max(0.42,0.116*units)} pd={2*(max(0.42,0.116*units)+0.58)} ps={2*(max(0.42,0.116*units)+0.58)}
+xpb_outp pb_outp_s pb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.16*units)} l=3.16 ad={0.29*max(0.42,0.16*units)} as={0.29*max(0.42,0.16*units)} pd={2*(max(0.42,0.16*units)+0.58)} ps={2*(max(0.42,0.16*units)+0.58)}
 xpb_outp_cas outp vcasp pb_outp_s vdd sky130_fd_pr__pfet_01v8_lvt w={units*3.36} l=2 ad={0.29*units*3.36} as={0.29*units*3.36} pd={2*(units*3.36+0.58)} ps={2*(units*3.36+0.58)}
-xpb_dummy vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.0928*units)} l=2.5 ad={0.29*max(0.42,0.0928*units)} as={0.29*max(0.42,0.0928*units)} pd={2*(max(0.42,0.0928*units)+0.58)} ps={2*(max(0.42,0.0928*units)+0.58)}
+xpb_dummy vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.128*units)} l=3.16 ad={0.29*max(0.42,0.128*units)} as={0.29*max(0.42,0.128*units)} pd={2*(max(0.42,0.128*units)+0.58)} ps={2*(max(0.42,0.128*units)+0.58)}
 
 .ends illo_slice

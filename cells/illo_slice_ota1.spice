@@ -23,27 +23,27 @@ xfb_cas nb vcasf db vdd sky130_fd_pr__pfet_01v8_lvt w={units*0.42} l=1 ad={0.29*
 * Every dropped copy keeps its gate as a stand-in with drain and source on the rail, at 0.8 of the
 * width, because a gate with no channel current carries 1.22 to 1.26 times the capacitance of a
 * saturated one. The mirror nodes then carry the output form's load and its poles.
-xna_diode na_s na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0775*units)} l=3.1 ad={0.29*max(0.42,0.0775*units)} as={0.29*max(0.42,0.0775*units)} pd={2*(max(0.42,0.0775*units)+0.58)} ps={2*(max(0.42,0.0775*units)+0.58)}
+xna_diode na_s na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.098*units)} l=3.92 ad={0.29*max(0.42,0.098*units)} as={0.29*max(0.42,0.098*units)} pd={2*(max(0.42,0.098*units)+0.58)} ps={2*(max(0.42,0.098*units)+0.58)}
 xna_diode_cas na vcasn na_s vss sky130_fd_pr__nfet_01v8 w={units*1.68} l=2 ad={0.29*units*1.68} as={0.29*units*1.68} pd={2*(units*1.68+0.58)} ps={2*(units*1.68+0.58)}
-xna_out na_out_s na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0775*units)} l=3.1 ad={0.29*max(0.42,0.0775*units)} as={0.29*max(0.42,0.0775*units)} pd={2*(max(0.42,0.0775*units)+0.58)} ps={2*(max(0.42,0.0775*units)+0.58)}
+xna_out na_out_s na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.098*units)} l=3.92 ad={0.29*max(0.42,0.098*units)} as={0.29*max(0.42,0.098*units)} pd={2*(max(0.42,0.098*units)+0.58)} ps={2*(max(0.42,0.098*units)+0.58)}
 xna_out_cas out vcasn na_out_s vss sky130_fd_pr__nfet_01v8 w={units*1.68} l=2 ad={0.29*units*1.68} as={0.29*units*1.68} pd={2*(units*1.68+0.58)} ps={2*(units*1.68+0.58)}
-xna_feed_gate vss na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.062*units)} l=3.1 ad={0.29*max(0.42,0.062*units)} as={0.29*max(0.42,0.062*units)} pd={2*(max(0.42,0.062*units)+0.58)} ps={2*(max(0.42,0.062*units)+0.58)}
-xna_dummy vss na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.062*units)} l=3.1 ad={0.29*max(0.42,0.062*units)} as={0.29*max(0.42,0.062*units)} pd={2*(max(0.42,0.062*units)+0.58)} ps={2*(max(0.42,0.062*units)+0.58)}
+xna_feed_gate vss na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0784*units)} l=3.92 ad={0.29*max(0.42,0.0784*units)} as={0.29*max(0.42,0.0784*units)} pd={2*(max(0.42,0.0784*units)+0.58)} ps={2*(max(0.42,0.0784*units)+0.58)}
+xna_dummy vss na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0784*units)} l=3.92 ad={0.29*max(0.42,0.0784*units)} as={0.29*max(0.42,0.0784*units)} pd={2*(max(0.42,0.0784*units)+0.58)} ps={2*(max(0.42,0.0784*units)+0.58)}
 
 * nmos mirror b
-xnb_diode nb_s nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0775*units)} l=3.1 ad={0.29*max(0.42,0.0775*units)} as={0.29*max(0.42,0.0775*units)} pd={2*(max(0.42,0.0775*units)+0.58)} ps={2*(max(0.42,0.0775*units)+0.58)}
+xnb_diode nb_s nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.098*units)} l=3.92 ad={0.29*max(0.42,0.098*units)} as={0.29*max(0.42,0.098*units)} pd={2*(max(0.42,0.098*units)+0.58)} ps={2*(max(0.42,0.098*units)+0.58)}
 xnb_diode_cas nb vcasn nb_s vss sky130_fd_pr__nfet_01v8 w={units*1.68} l=2 ad={0.29*units*1.68} as={0.29*units*1.68} pd={2*(units*1.68+0.58)} ps={2*(units*1.68+0.58)}
-xnb_feed nb_feed_s nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0775*units)} l=3.1 ad={0.29*max(0.42,0.0775*units)} as={0.29*max(0.42,0.0775*units)} pd={2*(max(0.42,0.0775*units)+0.58)} ps={2*(max(0.42,0.0775*units)+0.58)}
+xnb_feed nb_feed_s nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.098*units)} l=3.92 ad={0.29*max(0.42,0.098*units)} as={0.29*max(0.42,0.098*units)} pd={2*(max(0.42,0.098*units)+0.58)} ps={2*(max(0.42,0.098*units)+0.58)}
 xnb_feed_cas pb vcasn nb_feed_s vss sky130_fd_pr__nfet_01v8 w={units*1.68} l=2 ad={0.29*units*1.68} as={0.29*units*1.68} pd={2*(units*1.68+0.58)} ps={2*(units*1.68+0.58)}
-xnb_outn1_gate vss nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.062*units)} l=3.1 ad={0.29*max(0.42,0.062*units)} as={0.29*max(0.42,0.062*units)} pd={2*(max(0.42,0.062*units)+0.58)} ps={2*(max(0.42,0.062*units)+0.58)}
-xnb_outn2_gate vss nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.062*units)} l=3.1 ad={0.29*max(0.42,0.062*units)} as={0.29*max(0.42,0.062*units)} pd={2*(max(0.42,0.062*units)+0.58)} ps={2*(max(0.42,0.062*units)+0.58)}
+xnb_outn1_gate vss nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0784*units)} l=3.92 ad={0.29*max(0.42,0.0784*units)} as={0.29*max(0.42,0.0784*units)} pd={2*(max(0.42,0.0784*units)+0.58)} ps={2*(max(0.42,0.0784*units)+0.58)}
+xnb_outn2_gate vss nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.0784*units)} l=3.92 ad={0.29*max(0.42,0.0784*units)} as={0.29*max(0.42,0.0784*units)} pd={2*(max(0.42,0.0784*units)+0.58)} ps={2*(max(0.42,0.0784*units)+0.58)}
 
 * pmos mirror b
 * Regular pfet mirror devices under lvt cascodes, sized as the output form.
-xpb_diode pb_s pb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.116*units)} l=2.5 ad={0.29*max(0.42,0.116*units)} as={0.29*max(0.42,0.116*units)} pd={2*(max(0.42,0.116*units)+0.58)} ps={2*(max(0.42,0.116*units)+0.58)}
+xpb_diode pb_s pb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.16*units)} l=3.16 ad={0.29*max(0.42,0.16*units)} as={0.29*max(0.42,0.16*units)} pd={2*(max(0.42,0.16*units)+0.58)} ps={2*(max(0.42,0.16*units)+0.58)}
 xpb_diode_cas pb vcasp pb_s vdd sky130_fd_pr__pfet_01v8_lvt w={units*3.36} l=2 ad={0.29*units*3.36} as={0.29*units*3.36} pd={2*(units*3.36+0.58)} ps={2*(units*3.36+0.58)}
-xpb_out pb_out_s pb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.116*units)} l=2.5 ad={0.29*max(0.42,0.116*units)} as={0.29*max(0.42,0.116*units)} pd={2*(max(0.42,0.116*units)+0.58)} ps={2*(max(0.42,0.116*units)+0.58)}
+xpb_out pb_out_s pb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.16*units)} l=3.16 ad={0.29*max(0.42,0.16*units)} as={0.29*max(0.42,0.16*units)} pd={2*(max(0.42,0.16*units)+0.58)} ps={2*(max(0.42,0.16*units)+0.58)}
 xpb_out_cas out vcasp pb_out_s vdd sky130_fd_pr__pfet_01v8_lvt w={units*3.36} l=2 ad={0.29*units*3.36} as={0.29*units*3.36} pd={2*(units*3.36+0.58)} ps={2*(units*3.36+0.58)}
-xpb_dummy vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.0928*units)} l=2.5 ad={0.29*max(0.42,0.0928*units)} as={0.29*max(0.42,0.0928*units)} pd={2*(max(0.42,0.0928*units)+0.58)} ps={2*(max(0.42,0.0928*units)+0.58)}
+xpb_dummy vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.128*units)} l=3.16 ad={0.29*max(0.42,0.128*units)} as={0.29*max(0.42,0.128*units)} pd={2*(max(0.42,0.128*units)+0.58)} ps={2*(max(0.42,0.128*units)+0.58)}
 
 .ends illo_slice_ota1
