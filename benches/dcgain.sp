@@ -13,6 +13,11 @@ isig 0 src dc 0
 .control
 set num_threads=1
 option klu
+
+* ngspice's transient fallback stops after 10 us by default, before the open-loop integrators settle,
+* and about one sample in twelve at 1.62 V and -20 C read an offset of several uA from it. A 1 ms run of
+* 1 us steps came within 0.3 nA of the Newton solution on a sample where both converge.
+optran 1 1 1 1u 1m 0
 dc isig -5u 5u 5u
 let vx1 = v(iin)
 let io = i(vadc)

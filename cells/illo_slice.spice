@@ -27,7 +27,7 @@ xfb_cas nb vcasf db vdd sky130_fd_pr__pfet_01v8_lvt w={units*0.42} l=1 ad={0.29*
 * Narrow and long, so a 45-unit device runs at gm/Id 9.9 (176 mV Vdsat) instead of the 20 that the
 * minimum width gives. The area sets the spread of the DC gain, which is widest at -20 C, where the PTAT
 * tails run at 0.84 of their 27 C value. OTA1 has the same mirrors, so the slower poles still cancel in
-* the integrator and cost OTA1's margin only about 3 degrees. Small slices keep the minimum width.
+* the integrator and cost OTA1's margin about 4 degrees. Small slices keep the minimum width.
 xna_diode na_s na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.098*units)} l=3.92 ad={0.29*max(0.42,0.098*units)} as={0.29*max(0.42,0.098*units)} pd={2*(max(0.42,0.098*units)+0.58)} ps={2*(max(0.42,0.098*units)+0.58)}
 xna_diode_cas na vcasn na_s vss sky130_fd_pr__nfet_01v8 w={units*1.68} l=2 ad={0.29*units*1.68} as={0.29*units*1.68} pd={2*(units*1.68+0.58)} ps={2*(units*1.68+0.58)}
 xna_outp na_outp_s na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.098*units)} l=3.92 ad={0.29*max(0.42,0.098*units)} as={0.29*max(0.42,0.098*units)} pd={2*(max(0.42,0.098*units)+0.58)} ps={2*(max(0.42,0.098*units)+0.58)}
