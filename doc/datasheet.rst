@@ -70,7 +70,7 @@ Block diagram
     iptat --> [illo_bias: tails, cascode biases, VCM and VCM2 followers, dump node]
     trim[4:0] --> [illo_dac x 3: switched slice tails of each OTA2]
 
-Integrators 1 and 3 are the drawn block illo_int_c, 538,440 um2 each on commit 933c7ac. Integrator 2, the bias and the DACs
+Integrators 1 and 3 are the drawn block illo_int_c, 550,170 um2 each on commit b532691. Integrator 2, the bias and the DACs
 are schematic with junction areas and estimated wire loads.
 
 .. image:: illo_int_c_layout.png
@@ -80,17 +80,18 @@ are schematic with junction areas and estimated wire loads.
 Electrical characteristics
 --------------------------
 
-The table gives the figures of the sign-off run inside ``.ci/run`` on a clean clone of commit 933c7ac
-(the slice of commit f04ae33 and the op-amp of commit e0a5f9b), as the README quotes them, at tt (1.8 V,
-27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
-Every row ran with integrators 1 and 3 extracted from the drawn illo_int_c (capacitance only) and the rest
-from schematics. signoff's own status says "on the schematic" because the filter as a whole is not drawn.
-The rows that do not trim run at code 13. The mismatch rows (offset, dc_gain_mismatch) are 30 seeded
-samples at tt. noise and cutoff_drift are stretch rows, and full_scale, opamp_loop, output_compliance and
-systematic_offset are the project's own. The trim bench reads cutoff_drift at 1.8 V only, so that row is
-met at 1.8 V and fails at 1.62 V and 85 C on the slow corner. The drawn integrator's own row,
-int_c_excess_phase (``signoff sim signoff/illo_int_c.toml int_c`` at the three corners on commit e0a5f9b,
-the op-amp of commit 933c7ac), reads -0.45 to +0.44 degrees against 0.25 degrees either way.
+The table comes from the whole sign-off run of commit b532691 (``signoff run signoff/illo.toml``, read
+from its spec/values.csv and spec/table.md by doc/plots/table.py), at tt (1.8 V, 27 C), slow_cold (ss,
+1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low). Every row ran with
+integrators 1 and 3 extracted from the drawn illo_int_c (capacitance only) and the rest from schematics.
+signoff's own status says "on the schematic" because the filter as a whole is not drawn. The rows that do
+not trim run at code 13. The mismatch rows (offset, dc_gain_mismatch) are 30 seeded samples at tt, 1.8 V
+and 27 C, and dc_gain_mismatch_cold runs the same samples at tt and slow_cold, both at 1.62 V and -20 C
+(2.22% and 2.34%). noise and cutoff_drift are stretch rows, and full_scale, opamp_loop,
+output_compliance, systematic_offset and dc_gain_mismatch_cold are the project's own. The trim bench
+reads cutoff_drift at 1.8 V only, so that row is met at 1.8 V and fails at 1.62 V and 85 C on the slow
+corner. The drawn integrator's own row, int_c_excess_phase (``signoff run signoff/illo_int_c.toml`` on
+commit b532691), reads -0.51 to +0.44 degrees against 0.25 degrees either way.
 
 .. include:: main_table.rst
 
@@ -162,14 +163,14 @@ Model
 illo/model.py predicts the trim and the spread from block runs at each corner, as doc/model.rst explains.
 Its figures are the model's, and none of them stands in for a transistor row.
 
-In the sign-off run of commit 933c7ac the model's trimmed cut-off agrees with the transistors' within
-0.63% at tt and 1.31% at slow_cold, the worst of the three corners (model_agreement). The model's code
+In the whole sign-off run of commit b532691 the model's trimmed cut-off agrees with the transistors'
+within 0.82% at tt, 1.76% at slow_cold and 0.02% at fast_hot (model_agreement). The model's code
 choices, spread and noise were last recorded on the circuit before the slice and op-amp redesign
 (doc/model.rst), so they are not quoted here.
 
-On the transistors the same run reads an offset sigma of 774 nA and a DC gain error of 2.88% (3 sigma)
-over its 30 samples at tt. Its noise estimate from .noise of the whole filter is 14.3 nA at tt and 14.7 nA
-at fast_hot.
+On the transistors the same run reads an offset sigma of 567 nA and a DC gain error of 1.81% (3 sigma)
+over its 30 samples at tt, 1.8 V and 27 C. Its noise estimate from .noise of the whole filter is 12.7 to
+13.4 nA over the three corners.
 
 What is not met
 ---------------

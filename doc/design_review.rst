@@ -332,6 +332,12 @@ operating points at the corners.
      - risks CI
      - Transient records shortened to whole periods after settling, and the model's block runs reused.
      - CPU time printed by CI on a clean clone
+   * - 33
+     - At 1.62 V and -20 C the OTA2 copy ratios spread 3.53% (3 sigma) against 3%, and no mismatch row
+       ran there.
+     - blocks dc_gain_mismatch
+     - Slice mirrors at 1.6 times the area.
+     - dc_gain_mismatch_cold row and ``make montecarlo-cold``
 
 Figures for findings 21 to 32
 -----------------------------

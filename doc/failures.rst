@@ -706,3 +706,83 @@ mirror lines of the weak-inversion slice, so ``patch`` rejected both hunks and t
 Fix (commit e019f05): the patch doubles the outn1 copies of the resized slice. Rerun alone
 (``signoff run signoff/illo.toml --only faults``), it brings the DC gain to 0.331 to 0.337 at the three
 corners, and the dc_gain row catches it.
+
+The DC gain spread grew at the cold end
+---------------------------------------
+
+The dc_gain_mismatch row runs its 30 samples at tt, 1.8 V and 27 C, and no mismatch run had reached the
+cold end. At 1.62 V and -20 C the same samples read 3.53% against 3% on the circuits of commit 933c7ac
+(``signoff sim signoff/illo.toml dcgain --corner tt --samples 30 --at vdd=1.62 --at temp=-20``), and
+``make montecarlo-cold`` read 3.28% over 299 of its 300 samples (doc/montecarlo.rst). The project's row
+dc_gain_mismatch_cold now runs those 30 samples at tt and slow_cold, both at 1.62 V and -20 C.
+
+Cause: the DC gain is 1/(r1n1 r3n1 + r2n1 r3n2) in the negative-to-positive copy ratios of the three
+OTA2, so its spread is theirs. At -20 C the PTAT tails run at 0.84 of their 27 C value and the mobility
+is higher, so the mirrors' overdrive falls and the same threshold spread moves each copy more. A copy of
+``benches/cells/slice_sens.sp`` at tt, 1.62 V and -20 C puts 0.12 to 0.17% of gain error a sigma on each
+of the eight signal-path mirror devices of an OTA2, nmos and pmos alike, and under 0.015% on any OTA1
+device.
+
+Fix (commit b532691): every mirror device of both slice forms has 1.6 times its area, nmos W 0.098 L 3.92
+a unit at the same W/L and pmos W 0.16 L 3.16. At the same W/L the longer pmos diode sat 7 mV lower and
+left the nmos feed cascode 48 mV at ss, 1.62 V and -20 C (``benches/cells/slice_swing.sp``), so the pmos
+W/L is 9% wider, which gives 56 mV against 55 mV before. OTA1 and OTA2 keep one slice design, so their
+slower mirror poles cancel in the integrator, and the schematic lag bench at tt moves by 0.01 degrees.
+The figures before come from the sign-off run inside ``.ci/run`` on commit 933c7ac, with the cold row
+from the run above and int_c_excess_phase from commit e0a5f9b. Those after come from the whole sign-off
+runs of commit b532691 (``signoff run signoff/illo.toml`` and ``signoff run signoff/illo_int_c.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - before
+     - commit b532691
+   * - dc_gain_mismatch_cold at tt / slow_cold
+     - 3.53% / not run
+     - 2.22% / 2.34%
+   * - dc_gain_mismatch at tt, 27 C
+     - 2.88%
+     - 1.81%
+   * - offset
+     - 774 nA
+     - 567 nA
+   * - systematic_offset at tt / slow_cold / fast_hot
+     - -75.4 / -114.5 / -52.4 nA
+     - -67.5 / -102.2 / -47.1 nA
+   * - full_scale at slow_cold, code 0
+     - 22.5%
+     - 22.9%
+   * - stability_load, worst
+     - 71.3 degrees
+     - 66.9 degrees (fast_hot)
+   * - attenuation and function, worst
+     - 37.3 and 37.4 dB
+     - 36.2 and 36.3 dB (fast_hot)
+   * - cutoff_trimmed, worst
+     - 268.3 kHz
+     - 268.9 kHz (slow_cold, 85 C)
+   * - int_c_excess_phase
+     - -0.45 to +0.44 degrees
+     - -0.51 to +0.44 degrees
+
+``make montecarlo-cold`` reads 2.63% over all 300 samples on commit 77ff546, which adds the dcgain
+bench's settled operating point of the next note. full_scale, the one listed miss that moved the wrong
+way, reads 22.9% against 22.5%, 1.8% worse. The slower mirror poles cost OTA1 about 4 degrees and the
+stopband about 1 dB, and codes 13 and 31 of the drawn integrator lag 0.06 degrees more. The loop bench's
+operating point at tt and slow_cold now converges only by ngspice's transient fallback. A copy of its
+deck at tt that prints the state after that operating point puts X1 to X3 within 1.0 mV of VCM, so the ac
+runs start from the filter's own operating point and the margins stand.
+
+The dcgain bench took offsets from an unsettled operating point
+---------------------------------------------------------------
+
+In ``make montecarlo-cold`` on commit e7e4106, 23 of the 300 samples read offsets of 3.9 to 16.3 uA, and
+sample 68 failed. In each of them gmin and source stepping failed at 0 uA, and ngspice fell back to its
+transient operating point, which runs 10 us by default and ended before the open-loop integrators
+settled. The bench's X1 window of 0.3 V let 23 of those states through, and their DC gain, taken from the
+points at -5 and +5 uA that converged, was right. On commit b532691 the same target read 20 such offsets
+and 4 failures, sample 2 among them. Fix (commit 77ff546): the dcgain deck runs the fallback for 1 ms in
+1 us steps (``optran``). A sample whose Newton iteration converges reads exactly as before, and none of
+the dcgain runs of the whole sign-off run of commit b532691 took the fallback. Forced on sample 1, the
+settled fallback came within 0.3 nA and 0.01% of gain of the Newton solution.

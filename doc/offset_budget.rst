@@ -274,6 +274,12 @@ runs at 12.9. The minimum width a unit and L 2 leave the nmos mirrors in weak in
      - 606
      - 2.38
      - commit f04ae33, dcgain at tt, 30 samples
+   * - B, mirrors at 1.6 times that area, pmos 9% wider in W/L
+     -
+     -
+     - 567
+     - 1.81
+     - commit b532691, whole sign-off run, 30 samples at tt
 
 The bound rows use these gm/Id (the same for both pmos devices) and today's poles (``python3
 doc/offset_bound.py``). The sensitivities alone give 497 nA and 4.19% from the slices, and the nmos and
@@ -285,6 +291,8 @@ and 4.2%. Reaching the 490 nA of candidate B needs the nmos mirrors near gm/Id 5
 cannot give without a longer device, and a longer device slows the mirror poles that OTA1's margin (64.9
 to 66.2 degrees now) depends on.
 
-With the mirror devices narrow and long (nmos gm/Id 9.9, pmos 7.1, Offset attempt 4) the gain error
-falls within 3%, and the offset to about 600 nA. The area they may have is set by OTA1's margin and by the
-lag of the larger X capacitor, which the op-amp's lead must cancel.
+With the mirror devices narrow and long (nmos gm/Id 9.9, pmos 7.1, Offset attempt 4) the gain error falls
+within 3%, and the offset to about 600 nA. At 1.6 times that area (nmos W 0.098 L 3.92, pmos W 0.16 L
+3.16 a unit, gm/Id 9.9 and 7.5) the gain error stays within 3% at 1.62 V and -20 C too, and the offset
+falls to 567 nA, near the bound. The area they may have is set by OTA1's margin and by the lag of the
+larger X capacitor, which the op-amp's lead must cancel.

@@ -37,7 +37,7 @@ device generators and wires them with straight runs (`make layout` builds build/
 a few seconds). OTA2's six slices sit side by side in shared rows, the op-amp with its Cc in the middle,
 and OTA1 beside it so that X stays short. The input pairs are cross-coupled quads with dummies at the row
 ends, the mirrors are interdigitated, every row has tap strips, and a p-tap ring surrounds the block. The
-block is 538,440 um2 on commit 933c7ac and passes DRC (KLayout deck and Magic's full rules) and LVS in
+block is 550,170 um2 on commit b532691 and passes DRC (KLayout deck and Magic's full rules) and LVS in
 `signoff run signoff/illo_int_c.toml`. Every row of signoff/illo.toml runs with integrators 1 and 3
 extracted from it (capacitance only), while integrator 2 stays schematic.
 
@@ -48,46 +48,46 @@ extracted from it (capacitance only), while integrator 2 stays schematic.
 The datasheet, doc/datasheet.rst, gives every row over the three corners with its plots, the pins and the
 trim procedure; doc/model.rst explains the model of errors and its agreement with the transistors.
 
-The rows below come from the sign-off run inside `.ci/run` on a clean clone of commit 933c7ac (the
-slice of commit f04ae33 and the op-amp of commit e0a5f9b), at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
--20 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). The spec section took 2435 s
-of wall time on 8 cores, and every row that it missed is on signoff/pending. That run ended SIGNOFF FAIL
-because the coupling-copy fault patch no longer applied to the resized slice. The patch was fixed in
-commit e019f05, and `signoff run signoff/illo.toml --only faults` then caught the fault (DC gain 0.331 to
-0.337). The whole CI was not run again on the fixed commit. Integrators 1 and 3 are the extracted layout (capacitance
-only) in every row, and integrator 2, the bias and the DACs are schematic with junction areas. signoff
-prints "on the schematic" for these rows because the filter as a whole is not drawn. Code 13 is used
-wherever a row does not trim, and the mismatch rows use 30 seeded samples at tt.
+The rows below come from the whole sign-off run of commit b532691 (`signoff run signoff/illo.toml`, the
+slice mirrors of that commit and the op-amp of commit e0a5f9b), at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
+-20 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). Its spec section took 4908 s
+of wall time on 4 cores while other simulations shared the machine, and every row that it missed is on
+signoff/pending. Integrators 1 and 3 are the extracted layout (capacitance only) in every row, and
+integrator 2, the bias and the DACs are schematic with junction areas. signoff prints "on the schematic"
+for these rows because the filter as a whole is not drawn. Code 13 is used wherever a row does not trim.
+The mismatch rows use 30 seeded samples, at tt, 1.8 V and 27 C, and for dc_gain_mismatch_cold at tt and
+slow_cold, both at 1.62 V and -20 C.
 
 | row | specification | tt | worst corner | status |
 |---|---|---|---|---|
 | dc_gain | 0.485 to 0.515 | 0.4999 | 0.4998 (fast_hot) | met |
-| dc_gain_mismatch | at most 3% (3 sigma) | 2.88% | | met |
-| attenuation at 2 MHz | at least 35 dB | 41.8 dB | 37.3 dB (fast_hot) | met |
-| function_tt, function (ripple suppression) | at least 35 dB | 42.0 dB | 37.4 dB (fast_hot) | met |
+| dc_gain_mismatch, dc_gain_mismatch_cold | at most 3% (3 sigma) | 1.81% at 1.8 V, 27 C; 2.22% at 1.62 V, -20 C | 2.34% (slow_cold, 1.62 V, -20 C) | met |
+| attenuation at 2 MHz | at least 35 dB | 40.6 dB | 36.2 dB (fast_hot) | met |
+| function_tt, function (ripple suppression) | at least 35 dB | 40.8 dB | 36.3 dB (fast_hot) | met |
 | supply_current | at most 500 uA | 479 uA | | met |
-| thd at 5 uA, 50 kHz | at most 2% | 0.24% | 0.56% (slow_cold) | met |
-| stability_load | at least 60 degrees | 73.3 | 71.3 (slow_cold) | met |
+| thd at 5 uA, 50 kHz | at most 2% | 0.24% | 0.52% (slow_cold) | met |
+| stability_load | at least 60 degrees | 69.1 | 66.9 (fast_hot) | met |
 | stability_filter (step overshoot) | at most 15% | 7.7% | 7.9% (slow_cold) | met |
 | startup | at most 100 us | 38.0 us | 47.0 us (slow_cold) | met |
-| cutoff_trimmed | 230 to 270 kHz | 244.3 to 259.1 kHz | 268.3 kHz (slow_cold, 85 C) | met |
+| cutoff_trimmed | 230 to 270 kHz | 244.9 to 259.7 kHz | 268.9 kHz (slow_cold, 85 C) | met |
 | trim_search | at most 1 code | 0 | 1 (slow_cold) | met |
-| trim_step | at most 4% | 3.34% | 3.48% (fast_hot) | met |
+| trim_step | at most 4% | 3.36% | 3.50% (fast_hot) | met |
 | trim_spare_low, trim_spare_high | at least 1 code | 13, 18 | 7 (fast_hot), 12 (slow_cold) | met |
-| model_agreement | at most 3% | 0.63% | 1.31% (slow_cold) | met |
-| opamp_loop (own row) | at least 45 degrees | 95.4 to 97.5 | 93.0 (slow_cold, code 31) | met |
-| output_compliance (own row) | 0.485 to 0.515 | 0.4997 to 0.5000 | 0.4994 (fast_hot, 0.6 V) | met |
-| cutoff_drift (stretch) | at most 4% | 2.76% | 2.76% (tt, -20 C) | met at 1.8 V, where the trim bench reads it; fails at 1.62 V and 85 C on the slow corner |
-| noise (stretch, an estimate) | at most 15 nA | 14.3 nA | 14.7 nA (fast_hot) | met |
-| offset | at most 200 nA (sigma) | 774 nA | | open |
-| full_scale (own row) | at most 2% | 0.83% | 22.5% (slow_cold, code 0) | open |
-| systematic_offset (own row) | -50 to 50 nA | -75.4 nA | -114.5 nA (slow_cold) | open |
+| model_agreement | at most 3% | 0.82% | 1.76% (slow_cold) | met |
+| opamp_loop (own row) | at least 45 degrees | 95.4 to 97.5 | 93.1 (slow_cold) | met |
+| output_compliance (own row) | 0.485 to 0.515 | 0.4996 to 0.5000 | 0.4993 (fast_hot, 0.6 V) | met |
+| cutoff_drift (stretch) | at most 4% | 2.75% | 2.76% (fast_hot, -20 C) | met at 1.8 V, where the trim bench reads it; fails at 1.62 V and 85 C on the slow corner |
+| noise (stretch, an estimate) | at most 15 nA | 13.0 nA | 13.4 nA (fast_hot) | met |
+| offset | at most 200 nA (sigma) | 567 nA | | open |
+| full_scale (own row) | at most 2% | 0.82% | 22.9% (slow_cold, code 0) | open |
+| systematic_offset (own row) | -50 to 50 nA | -67.5 nA | -102.2 nA (slow_cold) | open |
 
 The drawn integrator's own row, int_c_excess_phase (`signoff run signoff/illo_int_c.toml`, the extracted
-integrator alone with its bias, DAC and loads), reads -0.45 to +0.44 degrees over the three corners and
-codes 0, 13 and 31 on commit e0a5f9b (int_c bench), against 0.25 degrees either way, so the row is open.
-The drawn block spreads the codes by about 0.6 degrees at every corner, against 0.02 degrees for the same
-cells on the schematic, and the op-amp's lead is centred on that spread.
+integrator alone with its bias, DAC and loads), reads -0.51 to +0.44 degrees over the three corners and
+codes 0, 13 and 31 on commit b532691, against 0.25 degrees either way, so the row is open. The drawn
+block spreads the codes by about 0.6 degrees at every corner, against 0.02 degrees for the same cells on
+the schematic. The op-amp's lead was centred on that spread before the mirrors grew, and codes 13 and 31
+now lag 0.06 degrees more.
 
 What is not met yet stands in signoff/pending with its reason, and `make test` prints that list.
 
@@ -124,7 +124,7 @@ excess-phase bench of the integrators, `make design` prints the ladder's design 
 builds the integrator's GDS and `make plots` draws its picture. `make datasheet` runs the datasheet's extra
 simulations and draws its plots and main table from a whole run (RUN, build/signoff/illo by default). Long runs stay outside CI:
 `make crossings` runs the lag, trim, fullscale, dcgain and ac benches at the nine crossings on the
-schematic, and `make montecarlo` runs the dcgain bench over 300 seeded samples at tt. Their results are
+schematic, and `make montecarlo` runs the dcgain bench over 300 seeded samples at tt (`make montecarlo-cold` at tt, 1.62 V and -20 C). Their results are
 recorded in doc/crossings.rst and doc/montecarlo.rst. `make model-temperatures` runs the model bench at
 -20, 27 and 85 C at each corner, recorded in doc/model.rst.
 
