@@ -720,8 +720,9 @@ Cause: the DC gain is 1/(r1n1 r3n1 + r2n1 r3n2) in the negative-to-positive copy
 OTA2, so its spread is theirs. At -20 C the PTAT tails run at 0.84 of their 27 C value and the mobility
 is higher, so the mirrors' overdrive falls and the same threshold spread moves each copy more. A copy of
 ``benches/cells/slice_sens.sp`` at tt, 1.62 V and -20 C puts 0.12 to 0.17% of gain error a sigma on each
-of the eight signal-path mirror devices of an OTA2, nmos and pmos alike, and under 0.015% on any OTA1
-device.
+signal-path mirror device of the OTA2 of integrators 1 and 2, and 0.13 to 0.33% in integrator 3, whose
+positive copy is iout, nmos and pmos alike. No OTA1 device carries more than 0.015%, and the sum is 2.94%
+(3 sigma).
 
 Fix (commit b532691): every mirror device of both slice forms has 1.6 times its area, nmos W 0.098 L 3.92
 a unit at the same W/L and pmos W 0.16 L 3.16. At the same W/L the longer pmos diode sat 7 mV lower and
